@@ -4,6 +4,6 @@
 .include cmp_stage.spice
 
 .subckt comparator vdd vss pbias inp inn cmp_out
-xpair vdd tail inp inn outp outn cmp_pair
+xpair vdd vss tail inp inn outp outn cmp_pair
 xstage vdd vss pbias tail outp outn cmp_out cmp_stage
 .ends comparator

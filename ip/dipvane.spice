@@ -14,6 +14,13 @@
 xbias vdd vss pbias ptat_source
 xref vdd vss pbias vref ref_core
 
+* vref hold capacitor, 2 x 7.2 pF MIM to vss
+* The comparator's input gates couple to their n-well at vdd, so a fall from 1.8 to 1.3 V in
+* 10 us dragged vref 190 mV down and slowed the assertion past 50 us at ss. With 15 pF and
+* 46 nA the dip stays small and vref still settles well within t_ready at power-up.
+xchold1 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
 * supply sensing
 xdivider vdd vss trip_test vtap divider
 xcomparator vdd vss pbias vtap vref cmp_out comparator

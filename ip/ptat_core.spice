@@ -30,10 +30,4 @@ xm2b m2_mid gate_scm x vss sky130_fd_pr__nfet_01v8 w=0.535 l=20 ad=0.155 as=0.15
 xm1a x gate_scm m1_mid vss sky130_fd_pr__nfet_01v8 w=0.535 l=20 ad=0.155 as=0.155 pd=1.65 ps=1.65
 xm1b m1_mid gate_scm vss vss sky130_fd_pr__nfet_01v8 w=0.535 l=20 ad=0.155 as=0.155 pd=1.65 ps=1.65
 
-* wire loads
-cw_pbias pbias vss 5f
-cw_nstart nstart vss 3f
-cw_gate gate_scm vss 3f
-cw_x x vss 3f
-
 .ends ptat_core

@@ -27,15 +27,4 @@ xm2b m2_mid gate vref vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=16 ad=5.568 as=5.
 xm1a vref gate m1_mid vss sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xm1b m1_mid gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* vref hold capacitor, 2 x 7.2 pF MIM to vss
-* The comparator's input gates couple to their n-well at vdd, so a fall from 1.8 to 1.3 V in
-* 10 us dragged vref 190 mV down and slowed the assertion past 50 us at ss. With 15 pF and
-* 46 nA the dip stays small and vref still settles well within t_ready at power-up.
-xchold1 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-
-* wire loads
-cw_gate gate vss 3f
-cw_vref vref vss 3f
-
 .ends ref_core
