@@ -5,13 +5,18 @@ CONFIG := signoff/dipvane.toml
 BENCHES := ramp step dip idle testread testtap bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots
+.PHONY: test unit signoff sim deps plots layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Drawn core, GDS under build/gds
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
 
 # Sign-off of every row at every corner. The pending list is printed whatever the verdict.
 signoff:
