@@ -8,11 +8,13 @@ LOST = 1.0
 
 
 def low_time(time, vdd, reset_n, t_return):
-    """Time that reset_n stays low after t_return, up to the end of the run."""
+    """Time that reset_n stays low after t_return. A flag that never rises is an error."""
     if waves.at(time, reset_n, t_return) > 0.5 * waves.at(time, vdd, t_return):
         return 0.0
     edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_return, rising=True)
-    return (edges[0][0] if edges else time[-1]) - t_return
+    if not edges:
+        raise waves.WaveformError(f"reset_n never releases after the return at {t_return * 1e3:.3f} ms")
+    return edges[0][0] - t_return
 
 
 def measure_waves(time, vdd, reset_n):
@@ -33,6 +35,7 @@ def measure_waves(time, vdd, reset_n):
         ("dip_low_us", dip_low * 1e6),
         ("cycle_low_us", cycle_low * 1e6),
         ("low_us", min(dip_low, cycle_low) * 1e6),
+        ("release_us", max(dip_low, cycle_low) * 1e6),
     ]
 
 

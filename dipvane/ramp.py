@@ -27,9 +27,8 @@ def runs(time, flags):
             for start, end in zip(changes[0::2], changes[1::2] - 1)]
 
 
-def measure_waves(time, vdd, reset_n, cmp_out):
-    flag_high = waves.logic(reset_n, vdd)
-    cmp_high = waves.logic(cmp_out, vdd)
+def power_up(time, vdd, reset_n):
+    """Times at which the supply reaches SUPPLY_MIN and SETTLED, and of the flag's first release."""
     valid = vdd >= SUPPLY_MIN
     if not np.any(valid):
         raise waves.WaveformError(f"the supply never reaches {SUPPLY_MIN} V")
@@ -40,14 +39,19 @@ def measure_waves(time, vdd, reset_n, cmp_out):
         raise waves.WaveformError(f"the supply never settles at {SETTLED} V or above")
     t_settle = time[settled[0]]
 
-    # First release on the way up
-    if flag_high[np.argmax(valid)]:
-        t_release = t_valid
-    else:
-        edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_valid, rising=True)
-        if not edges:
-            raise waves.WaveformError("reset_n never releases")
-        t_release = edges[0][0]
+    if waves.logic(reset_n, vdd)[np.argmax(valid)]:
+        return t_valid, t_settle, t_valid
+    edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_valid, rising=True)
+    if not edges:
+        raise waves.WaveformError("reset_n never releases")
+    return t_valid, t_settle, edges[0][0]
+
+
+def measure_waves(time, vdd, reset_n, cmp_out):
+    flag_high = waves.logic(reset_n, vdd)
+    cmp_high = waves.logic(cmp_out, vdd)
+    valid = vdd >= SUPPLY_MIN
+    t_valid, t_settle, t_release = power_up(time, vdd, reset_n)
     release_v = waves.at(time, vdd, t_release)
 
     # Falling trip on the walk down

@@ -6,18 +6,27 @@ from dipvane import waves
 FALL_START_DROP = 5e-3
 
 
-def measure_waves(time, vdd, reset_n):
+def fall_start(time, vdd, reset_n):
+    """Time at which the supply leaves its settled top, with the flag released there."""
     top = waves.cross(time, vdd, vdd.max() - FALL_START_DROP, rising=False)
     if not top:
         raise waves.WaveformError("the supply never falls")
     t_start = top[-1][0]
     if not waves.at(time, reset_n, t_start) > 0.5 * waves.at(time, vdd, t_start):
         raise waves.WaveformError("reset_n is not released before the fall")
+    return t_start
 
+
+def assertion(time, vdd, reset_n, t_start):
     edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_start, rising=False)
     if not edges:
         raise waves.WaveformError("reset_n never asserts after the fall")
-    return [("assert_us", (edges[0][0] - t_start) * 1e6)]
+    return edges[0][0]
+
+
+def measure_waves(time, vdd, reset_n):
+    t_start = fall_start(time, vdd, reset_n)
+    return [("assert_us", (assertion(time, vdd, reset_n, t_start) - t_start) * 1e6)]
 
 
 def measure(path):

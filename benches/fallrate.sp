@@ -1,0 +1,36 @@
+* Dipvane fallrate: settled at 1.8 V, then a linear fall at 1 V/ms to 1.3 V
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../ip/dipvane.spice
+
+.param rate=1e3 t_fall=3m bottom=1.3
+.param t_bottom={t_fall+(vdd-bottom)/rate}
+.param t_end={t_bottom+200u}
+
+vsupply supply 0 pwl(0 0 100u {vdd} {t_fall} {vdd} {t_bottom} {bottom} {t_end} {bottom})
+rsupply supply vdd 1
+
+* test inputs held low through 1 kohm
+vlow low 0 0
+rtest_en low test_en 1k
+rtest_sel low test_sel 1k
+rtrip_test low trip_test 1k
+
+xdut vdd 0 reset_n test_en test_sel trip_test atest dipvane
+creset reset_n 0 50f
+catest atest 0 50p
+ratest atest 0 1meg
+
+.option method=gear
+.tran 1u {t_end} uic
+.control
+set num_threads=1
+save v(vdd) v(reset_n)
+run
+let vdd = v(vdd)
+let reset_n = v(reset_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata fallrate.txt vdd reset_n
+.endc
+.end

@@ -1,0 +1,35 @@
+* Dipvane slowup: power-up from 0 to 1.8 V in 10 ms, then 2 ms at 1.8 V
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../ip/dipvane.spice
+
+.param t_rise=10m t_end={t_rise+2m}
+
+vsupply supply 0 pwl(0 0 {t_rise} {vdd} {t_end} {vdd})
+rsupply supply vdd 1
+
+* test inputs held low through 1 kohm
+vlow low 0 0
+rtest_en low test_en 1k
+rtest_sel low test_sel 1k
+rtrip_test low trip_test 1k
+
+xdut vdd 0 reset_n test_en test_sel trip_test atest dipvane
+creset reset_n 0 50f
+catest atest 0 50p
+ratest atest 0 1meg
+
+.option method=gear
+.tran 2u {t_end} uic
+.control
+set num_threads=1
+save v(vdd) v(reset_n) v(xdut.cmp_out)
+run
+let vdd = v(vdd)
+let reset_n = v(reset_n)
+let cmp_out = v(xdut.cmp_out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata slowup.txt vdd reset_n cmp_out
+.endc
+.end
