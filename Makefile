@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dipvane.toml
-BENCHES := ramp step dip idle testread testtap bufstab ptatstart refdrift
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ramp fallrate slowup bounce step dip idle testread testtap bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots layout
+.PHONY: test unit signoff sim deps plots layout crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,14 +19,24 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
-# Sign-off of every row at every corner. The pending list is printed whatever the verdict.
+# Sign-off of every configuration: the drawn cells, then every row at every corner.
+# The pending list is printed whatever the verdict.
 signoff:
 	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
-	signoff run $(CONFIG); status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
 	echo "== signoff/pending: rows not met yet and parts not built yet"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: layout unit signoff
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS := ptatstart refdrift bufstab step testread lowhold
+crossings:
+	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
+	signoff sim benches/crossings.toml $(CROSSINGS) --out build/crossings
+	@cat build/crossings/spec/table.md
 
 # Typical benches, one folder each, and their tables
 sim: deps

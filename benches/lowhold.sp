@@ -1,0 +1,45 @@
+* Dipvane lowhold: powered up to {vdd} below the trip and held, so the flag must stay low
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../ip/dipvane.spice
+
+.param t_end=4m
+
+vsupply supply 0 pwl(0 0 100u {vdd} {t_end} {vdd})
+rsupply supply vdd 1
+
+* test inputs held low through 1 kohm
+vlow low 0 0
+rtest_en low test_en 1k
+rtest_sel low test_sel 1k
+rtrip_test low trip_test 1k
+
+xdut vdd 0 reset_n test_en test_sel trip_test atest dipvane
+creset reset_n 0 50f
+catest atest 0 50p
+ratest atest 0 1meg
+
+.option method=gear
+.tran 1u {t_end} uic
+.control
+set num_threads=1
+save v(vdd) v(reset_n) v(xdut.cmp_out) v(xdut.vref) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn)
+run
+
+* flag and comparator over the hold, and the input pair's source-drain voltage at its end
+meas tran flag_max max v(reset_n) from=200u to=4m
+meas tran cmp_max max v(xdut.cmp_out) from=1m to=4m
+meas tran vref_end find v(xdut.vref) at=4m
+meas tran tail_end find v(xdut.xcomparator.tail) at=4m
+meas tran outp_end find v(xdut.xcomparator.outp) at=4m
+meas tran outn_end find v(xdut.xcomparator.outn) at=4m
+meas tran supply_end find v(vdd) at=4m
+let errors = (flag_max gt 0.5 * supply_end) + (cmp_max gt 0.5 * supply_end)
+let vsd_p_mv = (tail_end - outp_end) * 1e3
+let vsd_n_mv = (tail_end - outn_end) * 1e3
+let vref_mv = vref_end * 1e3
+echo "errors = $&errors"
+echo "vsd_p_mv = $&vsd_p_mv"
+echo "vsd_n_mv = $&vsd_n_mv"
+echo "vref_mv = $&vref_mv"
+.endc
+.end
