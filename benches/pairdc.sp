@@ -3,7 +3,7 @@ Dipvane input pair offset and hysteresis, comparator on a slow input walk
 .include ../ip/ptat_source.spice
 .include ../ip/comparator.spice
 
-.param vin=0.123 span=20m tsettle=2m twalk=2m
+.param vin=0.123 span=20m tsettle=2m twalk=8m
 
 * supply, with the bias source started on a short ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -18,6 +18,8 @@ rinp inp_source inp 10k
 
 xcomp vdd 0 pbias inp inn cmp_out comparator
 
+.csparam tstart={tsettle}
+.csparam tturn={tsettle+twalk}
 .save v(vdd) v(inp) v(inn) v(cmp_out)
 .tran 2u {tsettle+2*twalk}
 
@@ -25,15 +27,19 @@ xcomp vdd 0 pbias inp inn cmp_out comparator
 run
 let offset_mv = 1000
 let hyst_mv = 1000
-let vup = -1
-let vdown = -1
+let tup = -1
+let tdown = -1
 let vhalf = v(vdd)[length(time)-1] / 2
 
-* The output toggles once on the way up and once on the way down.
-meas tran vup find v(inp) when v(cmp_out)=$&vhalf cross=1 from=2m
-meas tran vdown find v(inp) when v(cmp_out)=$&vhalf cross=2 from=2m
-meas tran vinn find v(inn) at=4m
-if vup > 0 & vdown > 0
+* One output edge on the way up and one on the way back, each in its own half of the walk.
+* The comparator's delay adds to the hysteresis at this walk rate (about 1.5 mV with the
+* present stage), while the offset, the mean of the two edges, hardly moves with the rate.
+meas tran tup when v(cmp_out)=$&vhalf cross=1 from=$&tstart
+meas tran tdown when v(cmp_out)=$&vhalf cross=2 from=$&tstart
+meas tran vinn find v(inn) at=$&tturn
+if tup > tstart & tup < tturn & tdown > tturn
+  meas tran vup find v(inp) at=$&tup
+  meas tran vdown find v(inp) at=$&tdown
   let offset_mv = ((vup + vdown) / 2 - vinn) * 1e3
   let hyst_mv = (vup - vdown) * 1e3
 end

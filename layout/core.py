@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""Draws the analog core cells (ptat_core, ref_core, cmp_pair) as GDS, and with --png their pictures."""
+"""Writes the analog core cells as GDS, and with --png DOC their pictures as DOC/layout_CELL.png."""
 
 import os
 import sys
@@ -36,7 +35,7 @@ def snap(value):
 
 
 def cuts(start, end, size, space):
-    """Centres of as many cuts as fit between start and end, centred."""
+    """Centres of as many cuts as fit between start and end, as one centred row."""
     count = max(1, int((end - start + space) // (size + space)))
     first = (start + end) / 2 - (count - 1) * (size + space) / 2
     return [first + k * (size + space) for k in range(count)]
@@ -73,7 +72,7 @@ def mosfet(c, x, y, kind, w, l, drain, gate, source, flip=False):
     # source and drain columns
     terminals = []
     for column, net in ((x + 0.18, source if not flip else drain), (right - 0.18, drain if not flip else source)):
-        for cy in cuts(y + 0.06, y + w - 0.06, 0.17, 0.17):
+        for cy in cuts(y + 0.09, y + w - 0.09, 0.17, 0.17):
             c.square("licon", column, cy, 0.17)
         for cy in cuts(y + 0.06, y + w - 0.06, 0.17, 0.19):
             c.square("mcon", column, cy, 0.17)
@@ -99,7 +98,7 @@ def unique(items):
     return list(dict.fromkeys(items))
 
 
-def via_stack(c, x, y):
+def via(c, x, y):
     c.square("via", x, y, 0.15)
 
 
@@ -124,9 +123,8 @@ def group(c, y, rows, rings, well):
 
     Each row has a gate channel below and a source/drain channel above; each net of a channel
     gets one met2 bus there. rings lists the ring nets from the inside out. Returns the buses
-    as (net, y), the ring sides and the top of the group."""
+    as (net, y), the ring sides as (net, x), and the right and top edges of the group."""
     buses = []
-    ring_nets = set(rings)
     cursor = y + RING_GAP * len(rings) + TAP * len(rings) + 0.6
     bottom = cursor
     width = 0
@@ -146,10 +144,10 @@ def group(c, y, rows, rings, well):
             terminals, x_end = mosfet(c, x, row_y, kind, dw, dl, drain, gate, source, flip=number % 2 == 1)
             for net, tx, ty, tw in terminals[:2]:
                 c.box("met1", tx - tw / 2, ty, tx + tw / 2, side_bus[net] + 0.16)
-                via_stack(c, tx, side_bus[net])
+                via(c, tx, side_bus[net])
             net, tx, ty, tw = terminals[2]
             c.box("met1", tx - tw / 2, ty, tx + tw / 2, gate_bus[net] - 0.16)
-            via_stack(c, tx, gate_bus[net])
+            via(c, tx, gate_bus[net])
             x = x_end + DEVICE_GAP
         width = max(width, x - DEVICE_GAP)
         cursor = max(side_bus.values()) + 0.25 + 0.6
@@ -194,14 +192,14 @@ def draw(layout, name, groups, ports):
             if bus_net == net:
                 c.square("mcon", x, by, 0.17)
                 c.box("met1", x - 0.205, by - 0.25, x + 0.205, by + 0.25)
-                via_stack(c, x, by)
+                via(c, x, by)
 
     # straps
     for net, sx in strap_x.items():
         levels = [by for n, by in buses if n == net]
         c.box("met1", sx - 0.25, min(levels) - 0.25, sx + 0.25, max(levels) + 0.25)
         for by in levels:
-            via_stack(c, sx, by)
+            via(c, sx, by)
 
     # port labels on the first bus of each port
     for net in ports:
@@ -226,11 +224,12 @@ def cmp_pair(layout):
 
 
 def ref_core(layout):
-    # mirror legs, ABBA with dummies
+    # mirror legs, two ABBA rows in common centroid, dummies at the ends
     kind, w, l = "pfet_01v8", 5, 20
     top = (kind, w, l, "xptop", "gate", "pbias", "vdd")
     out = (kind, w, l, "xpx", "vref", "pbias", "vdd")
-    mirror = [dummy(kind, w, l), top, out, out, top, top, out, out, top, dummy(kind, w, l)]
+    edge = dummy(kind, w, l)
+    mirror = [[edge, top, out, out, top, edge], [edge, out, top, top, out, edge]]
 
     # M1 halves outside, M2 halves inside, one centroid
     m1a = ("nfet_01v8", 15, 16, "xm1a", "vref", "gate", "m1_mid")
@@ -238,7 +237,7 @@ def ref_core(layout):
     m2a = ("nfet_01v8_lvt", 19.2, 16, "xm2a", "gate", "gate", "m2_mid")
     m2b = ("nfet_01v8_lvt", 19.2, 16, "xm2b", "m2_mid", "gate", "vref")
     pair = [dummy("nfet_01v8", 15, 16), m1a, m2a, m2b, m1b, dummy("nfet_01v8", 15, 16)]
-    return draw(layout, "ref_core", [([pair], ["vss"], None), ([mirror], ["vdd"], "vdd")],
+    return draw(layout, "ref_core", [([pair], ["vss"], None), (mirror, ["vdd"], "vdd")],
                 ["vdd", "vss", "pbias", "vref"])
 
 
@@ -254,15 +253,15 @@ def ptat_core(layout):
     edge = dummy("nfet_01v8", 4, 4)
     weak = [[edge, m4, m4, m4, edge], [edge, m4, m3, m4, edge], [edge, m4, m4, m4, edge]]
 
-    # self-cascode, M1 halves outside, M2 halves inside
+    # self-cascode as a cross-coupled quad, one centroid for M1 and M2
     w, l = 0.535, 20
-    cascode = [dummy("nfet_01v8", w, l),
-               ("nfet_01v8", w, l, "xm1a", "x", "gate_scm", "m1_mid"),
-               ("nfet_01v8", w, l, "xm2a", "gate_scm", "gate_scm", "m2_mid"),
-               ("nfet_01v8", w, l, "xm2b", "m2_mid", "gate_scm", "x"),
-               ("nfet_01v8", w, l, "xm1b", "m1_mid", "gate_scm", "vss"),
-               dummy("nfet_01v8", w, l)]
-    return draw(layout, "ptat_core", [([cascode] + weak, ["vss"], None), ([mirror], ["vdd"], "vdd")],
+    edge = dummy("nfet_01v8", w, l)
+    cascode = [[edge, ("nfet_01v8", w, l, "xm1a", "x", "gate_scm", "m1_mid"),
+                ("nfet_01v8", w, l, "xm2a", "gate_scm", "gate_scm", "m2_mid"), edge],
+               [edge, ("nfet_01v8", w, l, "xm2b", "m2_mid", "gate_scm", "x"),
+                ("nfet_01v8", w, l, "xm1b", "m1_mid", "gate_scm", "vss"), edge]]
+    # The weak pair has its own ring, so that no n+ diffusion lies 15 um or more from a substrate tap (LU.2).
+    return draw(layout, "ptat_core", [(cascode, ["vss"], None), (weak, ["vss"], None), ([mirror], ["vdd"], "vdd")],
                 ["vdd", "vss", "pbias", "nstart"])
 
 
@@ -282,8 +281,8 @@ def picture(gds, png):
 
 
 def main(argv):
-    png = "--png" in argv
-    folder = next(arg for arg in argv if not arg.startswith("--"))
+    folder = argv[0]
+    pictures = argv[argv.index("--png") + 1] if "--png" in argv else None
     os.makedirs(folder, exist_ok=True)
     for function in CELLS:
         layout = db.Layout()
@@ -291,8 +290,8 @@ def main(argv):
         cell = function(layout)
         path = os.path.join(folder, cell.name + ".gds")
         layout.write(path)
-        if png:
-            picture(path, os.path.join(folder, "layout_" + cell.name + ".png"))
+        if pictures:
+            picture(path, os.path.join(pictures, "layout_" + cell.name + ".png"))
 
 
 if __name__ == "__main__":
