@@ -24,6 +24,11 @@ def measure_waves(time, vdd, reset_n, cmp_out):
     # Comparator good only below the trip window
     early_errors = int(rise_v < RISE_FLOOR)
 
+    # Comparator reporting a good supply from 1.1 V up to its final rise, a sign that the bias
+    # and the reference had not reached their operating point
+    cmp_high = waves.logic(cmp_out, vdd)
+    cmp_errors = len(ramp.runs(time, valid & cmp_high & (time < rises[-1])))
+
     # Flag lost again after the release
     drops = waves.cross(time, reset_n, 0.5 * vdd, start=t_release, rising=False)
     drop_errors = len([t for t, _ in drops if t > t_release])
@@ -37,6 +42,7 @@ def measure_waves(time, vdd, reset_n, cmp_out):
         ("early_errors", early_errors),
         ("drop_errors", drop_errors),
         ("errors", low_errors + early_errors + drop_errors),
+        ("cmp_errors", cmp_errors),
     ]
 
 

@@ -55,6 +55,7 @@ def test_slowup_good_detector():
     assert result["release_v"] == pytest.approx(1.612, abs=3e-3)
     assert result["startup_margin_mv"] == pytest.approx(72, abs=3)
     assert result["errors"] == 0
+    assert result["cmp_errors"] == 0
 
 
 def test_slowup_comparator_good_from_0v6_fails():
@@ -75,6 +76,8 @@ def test_slowup_timer_held_until_the_bias_runs():
     result = dict(slowup.measure_waves(time, vdd, reset_n, cmp_out))
     assert result["rise_v"] == pytest.approx(1.54, abs=2e-3)
     assert result["errors"] == 0
+    # the comparator itself was wrong from 1.1 to 1.27 V
+    assert result["cmp_errors"] == 1
 
 
 def test_slowup_flag_lost_after_release_counts():
