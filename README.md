@@ -93,8 +93,9 @@ After `make test`, `python3 doc/results.py` rewrites the results table above fro
 | Folder | Contents |
 | --- | --- |
 | `ip/` | One subcircuit a file, leaves first, `dipvane.spice` on top |
-| `benches/` | ngspice decks, one for each bench of the sign-off configuration |
+| `benches/` | ngspice decks, one for each bench of the sign-off configurations, and the crossings configuration |
+| `layout/` | `core.py`, the klayout.db script that draws the core cells |
 | `dipvane/` | Python measurement code that reads trips, delays and errors from the waveforms |
-| `tests/` | Unit tests of that code, with their input files in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests of that code, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `doc/` | Design notes, the design review table and the design failures |

@@ -31,7 +31,17 @@ The bias is a resistor-less self-biased source with two pairs of nfet_01v8. A we
 
 A unit copy, `sky130_fd_pr__pfet_01v8 w=2 l=8` with source and bulk at vdd and gate at `pbias`, gives I0 = 10.0 nA at tt, 27 C and 1.8 V. It falls to 9.4 nA at 1.5 V and 8.3 nA at 1.1 V, and goes from 9.1 nA at 0 C to 11.4 nA at 70 C. Its sigma under mismatch is 9.5 %. The core draws 30.1 nA, three branches of I0, against the 20 nA first planned, because the weak pair and the self-cascode pair each need a branch of their own.
 
-The start-up leg holds a sense node low with a 50 fF MIM capacitor. While it is low, an inverter turns on a pull-down on `pbias` and a PMOS injects current into `nstart`, the gate of the weak pair. Current into `nstart` alone cannot start the core, because the self-cascode pair stays off with its gate at 0 V, so the pull on `pbias` is what turns on every branch. Once the source runs, a unit copy charges the sense node to vdd and the leg turns off, leaving a few picoamps of leakage. A leaker clears the sense node after the supply is lost. After a drop to 0 V for 50 µs the node sits near 0.3 V, and the source restarted on the following 100 µs ramp. `pbias` has a 200 fF MIM capacitor to vdd, so it follows a supply step.
+The start-up leg holds a sense node low with a 50 fF MIM capacitor. While it is low, an inverter drives `kick`, which turns on a long pull-down on `pbias`. Current into `nstart` alone cannot start the core, because the self-cascode pair stays off with its gate at 0 V, so the pull on `pbias` is what turns on every branch. Four unit copies charge the sense node once the source runs, and the leg turns off. A stack of six long NMOS, gated by `kick`, holds the sense node down against those copies while the supply is too low for them, so on a slow power-up the kick stays on until 0.87 V (ff, 70 C), 0.99 V (tt) and 1.06 V (ss, 0 C), where the core can hold its own current. The first leg let go near 0.8 V with the core at about 1% of its current. Two diodes clamp `kick` near 1.4 V, so a kick on a fast supply rise cannot overdrive `pbias` for long. `pbias` has a 200 fF MIM capacitor to vdd, so it follows a supply step.
+
+On the 10 ms power-up of slowup (scratch decks with a unit-copy probe, schematic), the bias and the reference settle at these supplies:
+
+| Corner | Unit current within 10% of its value at that supply | vref within 2 mV of its final value | cmp_out last reads a good supply |
+| --- | --- | --- | --- |
+| tt, 27 C | 1.005 V | 1.035 V | below 0.81 V |
+| ss, 0 C | 1.080 V | 1.072 V | below 0.90 V |
+| ff, 70 C | 0.879 V | 0.979 V | below 0.32 V |
+
+Note that the core's own headroom limits how close to its 1.8 V value the current can be at 1.1 V: 83% at tt, 77% at ss and 0 C, 87% at ff and 70 C. The reference moves much less than the current, so the comparator reads a low supply correctly from about 0.9 V up, and slowup's row slow_power_up_bias holds that from 1.1 V at every corner. A 50 ms power-up gives the same supplies within 15 mV. After a dip to 0.5 V at ss and 0 C the flag releases 0.7 to 1.3 ms after the supply settles, depending on the dip's edges.
 
 ## Divider
 
@@ -41,9 +51,19 @@ To move the trip, scale the six bottom-leg lengths together. For a ratio r the s
 
 ## Comparator
 
-The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well at vdd. The common mode is only vref, and the body effect lifts the pair's source enough to leave the NMOS load its headroom at ff and 70 C. The tail is four unit copies (40 nA), because 20 nA was too slow to charge the large load gates. The load is a diode pair (W 13 / L 3.2, 41.6 µm², W/L = 4) with a cross-coupled pair 1.07 times as wide, which gives about 2.7 mV of hysteresis at the input for a slow input and more for a fast one. A second stage with one unit copy as its load and two inverters follow. Without bias the second stage's driver leakage holds `cmp_out` low.
+The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well at vdd. The common mode is only vref, and the body effect lifts the pair's source enough to leave the load its headroom at ff and 70 C. The tail is ten unit copies (100 nA).
 
-The hysteretic load flips slowly close to its threshold, so the measured hysteresis grows with the input rate (2.7 mV at 0.26 V/s, 7.6 mV at 26 V/s, at the input). The ramp bench therefore walks at 0.03 V/ms through the trip windows. Halving that rate again moved the trips by less than 3 mV at tt and ss_cold (ramp with `--at slow=15`, run outside CI).
+The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.17 times as wide. Each latch device has its own res_xhigh_po source resistor of about 2.6 Mohm (2.2 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 25 nA of the 50 nA on each side. A second stage with an lvt driver and one unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low.
+
+We came to this load because the first one, a plain weak-inversion latch of nfet_01v8 (41.6 µm² a device, ratio 1.07), gave a hysteresis of 45.7 mV mean and 11.6 mV sigma at tt. Each switching point carries the relative current error of one diode against the opposite cross-coupled device, and in weak inversion that error refers to the input one to one. Three things now shrink it:
+
+- The source resistor drops about 70 mV, about twice n·UT, so gm·R is near 2 and the current error from a threshold mismatch falls by about 3.
+- The sinks take half of each side's current, so the latch sees half of the pair's current difference, and a load error counts half at the input. The ratio is doubled to keep the hysteresis. The sinks' own mismatch moves both switching points together, so it adds offset but no spread.
+- The smaller latch (30 µm² a device) has less gate capacitance, so the 100 nA tail settles it quickly on a supply fall.
+
+By hand that is about 0.35 mV of hysteresis sigma at the input, 4.3 mV at vdd, and the 30-sample ramp runs read 4.2 to 4.7 mV. The devices are lvt because nfet_01v8 with the 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors cannot drop much more for the same reason: the hysteresis at ff_hot falls further behind tt as they grow.
+
+The hysteretic load still flips more slowly close to its threshold than away from it, so the hysteresis read on a slow walk depends a little on the rate. The ramp bench walks at 0.03 V/ms through the trip windows. On a linear fall at 1 V/ms (fallrate) the trip now lies 30 to 35 mV below the slow-walk trip, against 50 to 57 mV with the first latch.
 
 The comparator's budgets at the input follow from the ratio:
 
@@ -53,21 +73,59 @@ The comparator's budgets at the input follow from the ratio:
 | Vref over the three corners (refdrift) | 119.1 to 126.2 mV | about ±44 mV |
 | Trip sigma limit | 2.0 mV | 25 mV |
 | Input pair, by hand (10.9 mV·µm over 400 µm²) | 0.55 mV | 6.8 mV |
-| One load device, by hand (3.36 mV·µm over 41.6 µm²) | 0.52 mV | 6.5 mV |
-| Measured trip sigma (ramp, tt, 30 samples) | 1.3 mV | 16.1 mV |
 | Hysteresis target | 3.3 mV | 40 mV |
-
-The hysteresis is the difference of two switching points, each set by one side's diode and cross-coupled device, so its sigma is close to twice the load device's, about 1 mV at the input and 12 mV at vdd. That is what the 30-sample run shows.
+| Hysteresis sigma, by hand | 0.35 mV | 4.3 mV |
 
 ## Reset driver
 
-A timer capacitor (30 × 30 µm MIM) is charged by half a unit copy (5 nA) and emptied at once while `cmp_out` is low. A Schmitt trigger on the timer gives `ready`, and the output gate forms reset_n = cmp_out AND ready through a push-pull inverter. t_ready is about 400 µs at tt and 27 C, 505 µs at ss and 0 C and 290 µs at ff and 70 C (ramp, power-up). If the bias never starts, the timer current is zero and the flag stays low.
+A timer capacitor (34 × 34 µm MIM) is charged by half a unit copy (5 nA) and emptied at once while `cmp_out` is low. A Schmitt trigger on the timer gives `ready`, and the output gate forms reset_n = cmp_out AND ready through a push-pull inverter. If the bias never starts, the timer current is zero and the flag stays low. t_ready on the ramp bench's power-up:
 
-The supply-loss clear keeps the timer empty through a fast dip. A node `vmem` holds the highest recent supply through a diode whose n-well is `vmem` itself, so it cannot discharge back into vdd. When vdd falls about a threshold below `vmem`, a sense PMOS powered from `vmem` turns on an NMOS that empties the timer, without pbias or cmp_out. Four long leakers let `vmem` follow slow supply changes. The clear fires for falls to between 0.90 V (ss, 0 C) and 1.25 V (ff, 70 C), measured on the block alone. The dip bench shows at least 270 µs of reset after each return at every corner.
+| Corner | 0 C | 27 C | 70 C |
+| --- | --- | --- | --- |
+| tt | 473 µs | 447 µs | 409 µs |
+| ss | 559 µs | 528 µs | 490 µs |
+| ff | 394 µs | 369 µs | 332 µs |
+
+The supply-loss clear keeps the timer empty through a fast dip. A node `vmem` holds the highest recent supply through a diode whose n-well is `vmem` itself, so it cannot discharge back into vdd. When vdd falls about a threshold below `vmem`, a sense PMOS powered from `vmem` turns on an NMOS that empties the timer, without pbias or cmp_out. Four long leakers let `vmem` follow slow supply changes.
+
+The trigger's PMOS side and the `ready` inverter also run from `vmem`. With them on vdd, a 1 µs fall carried the trigger's thresholds down past a partly charged timer while `cmp_out` was still high, and the flag rose for 0.24 µs on the bounce bench. On `vmem` the thresholds stay put while vdd falls. The trigger's feedback NMOS still draws from vdd, because its current during the timer ramp pulled `vmem` down by 0.4 V. Near 1.1 V at the end of a fast fall that NMOS loses its drain, and the trigger can flip for a few hundred nanoseconds before the clear empties the timer, so the `ready` pull-up is two l=20 devices with a 16 × 16 µm MIM, which delays its rise by about 1 µs.
 
 ## Test path
 
 The mux is a pair of transmission gates driven by non-overlapping enables from test_sel alone, with a few hundred picoseconds with both switches open. It never grounds `mux_out`, so switching dumps well under 1 fC onto vref or vtap. The buffer is a five-transistor OTA in unity gain with a pfet_01v8 input pair (n-well at vdd) and an nfet_01v8_lvt mirror in weak inversion (W 100 / L 4), so the output device stays saturated at Vds = Vref. Its tail is about 14 µA at tt (11 to 18 µA over the corners), from a bias that follows test_en through a 30 Mohm and 6 pF filter. The tail rises over about 50 µs, which keeps the kick on vref at entry to a few millivolts. With test_en low the output is held at vss by a weak clamp and the buffer draws only leakage.
+
+## Layout
+
+The three core cells (ptat_core, ref_core and cmp_pair) are drawn by `layout/core.py`, a short klayout.db script that `make layout` runs and that writes the GDS under `build/gds`. One function draws every unit MOSFET: a single gate with a contact column on each side and its poly contact below the diffusion. The low-threshold devices carry lvtn. A plain pfet_01v8 carries no threshold marker, because Magic reads hvtp as the high-threshold device. Each row of devices has a channel of met2 buses below for the gates and one above for sources and drains, and met1 straps at the right-hand edge join the buses of one net. Every group sits in its own tie ring, so each cell ties its n-wells to vdd and the substrate to vss inside.
+
+| Cell | Placement | Size |
+| --- | --- | --- |
+| cmp_pair | One row D A B B A A B B A D (A on inp, B on inn), an n-well ring to vdd and a substrate ring to vss | 74.8 × 33.0 um |
+| ref_core | Mirror legs in two rows, gate and vref legs in ABBA order with dummies. The pair as D M1a M2a M2b M1b D, so M1 and M2 share a centroid | 138.7 × 54.1 um |
+| ptat_core | Mirror row with dummies. The weak pair as a 3 by 3 array with M3 in the middle and a dummy column each side. The self-cascode pair as a cross-coupled quad | 98.0 × 63.9 um |
+
+The weak pair has a ring of its own, because Magic's latch-up rule (LU.2) wants every n+ diffusion within 15 um of a substrate tap. The shorted dummies drop out of LVS. Each cell has its own sign-off configuration of kind analog (`signoff/CELL.toml`) with Magic DRC, netgen LVS and one row on the cell with its next stage: the unit current of ptatstart, vref of refdrift, and the input offset of the comparator on a slow walk (`benches/pairdc.sp`). `signoff/dipvane.toml` names the three layouts, so every bench of the detector simulates their extracted netlists (capacitance only) and the other cells' schematics.
+
+![cmp_pair](layout_cmp_pair.png)
+![ref_core](layout_ref_core.png)
+![ptat_core](layout_ptat_core.png)
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by `make crossings` (`benches/crossings.toml`, schematic netlists, ngspice 45). The slow corner with low passives is ss at 0 C with low resistors and capacitors, the fast one ff at 70 C with high ones, both at 1.8 V. The low-supply crossings are ss at 0 C and ff at 70 C at 1.1 V, where `lowhold` powers the detector up to 1.1 V, holds it for 4 ms and checks that the flag and the comparator stay low.
+
+| Bench | ss, 0 C, low R and C | ff, 70 C, high R and C | ss, 0 C, 1.1 V | ff, 70 C, 1.1 V |
+| --- | --- | --- | --- | --- |
+| ptatstart, unit current | 8.25 nA | 12.46 nA | 6.25 nA | 10.79 nA |
+| refdrift, vref at 27 C | 119.1 mV | 126.2 mV | 118.0 mV | 125.2 mV |
+| refdrift, drift | 28.3 ppm/C | 30.0 ppm/C | 11.8 ppm/C | 47.0 ppm/C |
+| bufstab, phase margin | 90.5 deg | 91.3 deg | | |
+| step, assertion | 8.7 µs | 4.5 µs | | |
+| testread, error and glitches | 3.6 mV, 0 | 2.6 mV, 0 | | |
+| lowhold, flag and comparator errors | | | 0 | 0 |
+| lowhold, input pair source-drain voltage | | | 200 mV | 46.8 mV |
+
+Every block works at every crossing. The one miss is the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, 46.8 mV against the 50 mV that the crossings configuration asks. The comparator still reads a low supply correctly there, but the margin is thin, because the latch's source resistors lift its nodes by about 70 mV. It is listed in `signoff/pending`.
 
 ## Self-test sequencer
 

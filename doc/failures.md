@@ -40,3 +40,15 @@ where it was a bench of the project.
 - **The buffer bias rose in only 5 to 7 us** with a 20 Mohm and 2 pF filter. A 30 Mohm and 6 pF filter gives about 50 us.
 - **Test exit kicked vref by −30 mV** when the filter was emptied at once and the output clamp was strong. Exit goes through the same filter, the clamp is weak (w=0.55 l=20) and the pair is half as wide, giving +4.2 mV at entry and −3.6 mV at exit.
 - **Mux break-before-make gap of only 115 ps** with minimum delay inverters. The second delay inverter has l=1, giving 210 to 270 ps.
+
+## Second release: comparator
+
+- **Hysteresis spread under mismatch.** The weak-inversion latch of nfet_01v8 (41.6 µm² a device, ratio 1.07) gave 45.7 mV mean and 11.6 mV sigma in 30 ramp samples at tt, four of them at 64 to 71 mV, and four samples at ff_hot read 17.8 to 19.6 mV. Each switching point carried one load device's threshold mismatch one to one. The latch devices now have source resistors and half-current sinks, which took the sigma to 4.2 to 4.7 mV.
+- **Falling trip late on a 1 V/ms fall.** The slow latch and its 40 nA tail tripped 1.396 V at ss_cold on fallrate, 57 mV below the slow walk. A 100 nA tail and a smaller latch brought it to 1.422 V.
+- **lvt driver alone in the second stage.** The falling trip came 17 mV earlier, but the nominal hysteresis at ff_hot fell to 20 mV, because much of the slow-walk hysteresis had been comparator delay. The ratio was raised to match.
+- **nfet_01v8 latch with source resistors.** The hysteresis at ff_hot fell to 3.3 mV, because the high latch node left the input pair about 60 mV of source-drain voltage. The latch devices are lvt.
+- **lvt latch of 100 µm² a device with resistors.** The sigma was 3.3 mV, but the 1 V/ms trip was 71 mV late at tt. The latch went to 30.5 µm² with the sinks and the larger tail.
+- **lvt latch at L = 2.5 um with a 7 Mohm resistor.** The hysteresis at ff_hot was 14 mV, from lost headroom and drain-induced barrier lowering. Dropped.
+- **A wider, shorter second-stage driver** barely helped, because at ss_cold the lvt threshold (about 0.31 V) stays above the slowly rising latch node. Dropped.
+- **Extracting the core cost about 6 mV on the 1 V/ms trip at ss_cold,** so the latch area went from 49 to 30.5 µm² a device.
+- **Extracted PTAT core slowed the step bench.** With the schematic comparator of the first release, step read 48 us at ss_cold on the extracted core against 23 us on the schematic. The core's wiring couples pbias to nstart and x, so pbias follows a supply fall less closely, the unit current drops by about half, and vref recovers more slowly from the charge that the input pair couples onto it. Halving the vref hold capacitor made it worse (52 us). The 100 nA tail of the new comparator brought step to 7 to 9 us.
