@@ -32,8 +32,8 @@ let tdown = -1
 let vhalf = v(vdd)[length(time)-1] / 2
 
 * One output edge on the way up and one on the way back, each in its own half of the walk.
-* The comparator's delay adds to the hysteresis at this walk rate (about 1.5 mV with the
-* present stage), while the offset, the mean of the two edges, hardly moves with the rate.
+* The comparator's delay adds to the hysteresis at this walk rate, while the offset, the
+* mean of the two edges, hardly moves with the rate.
 meas tran tup when v(cmp_out)=$&vhalf cross=1 from=$&tstart
 meas tran tdown when v(cmp_out)=$&vhalf cross=2 from=$&tstart
 meas tran vinn find v(inn) at=$&tturn
