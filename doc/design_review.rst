@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner. The table keeps every fault that held, what was changed, and the test or run in CI
-that now covers it. DR10 to DR12 came from a second reading of the plan, after the first circuits.
+that now covers it. DR10 to DR12 came from a second reading of the plan, after the first circuits. R1 to R11 came
+from a review of the first release with decks outside the project, and from its second release.
 A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
 
 .. list-table::
@@ -77,10 +78,11 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - A 3.3 mV input hysteresis is as large as the threshold mismatch of 10 um² load devices,
        so about 6% of parts fall outside 20 to 60 mV.
      - moderate
-     - Load devices of at least 40 um² each (41.6 um²). The run still shows 45.7 mV mean and
-       11.6 mV sigma, about 12% of parts outside 20 to 60 mV, because the hysteresis is the
-       difference of two switching points that each carry a load device's mismatch. Open.
-     - rows hyst_mean and hyst_sigma on the 30-sample ramp run, listed as pending
+     - Load devices of at least 40 um² each (41.6 um²). That run still showed 45.7 mV mean and
+       11.6 mV sigma, because the hysteresis is the difference of two switching points that
+       each carry a load device's mismatch. The degenerated latch of R1 closed it.
+     - rows hyst_samples_tt and hyst_samples_ff, and hyst_mean and hyst_sigma, on the
+       30-sample ramp runs
    * - DR10
      - ``errors`` compared reset_n only with cmp_out, so a comparator that loses headroom
        near 1.15 V and reports a good supply gives a release that counts as correct. The walk
@@ -105,3 +107,77 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
        before it raises its request. A bench case starts in the power-up reset with the test
        tap disabled.
      - not built yet (third release), listed as pending
+   * - R1
+     - Hysteresis under mismatch. Of 30 ramp samples at tt four read 64 to 71 mV (sigma
+       11.6 mV), and at ff_hot four read 17.8 to 19.6 mV, because each switching point carried
+       one weak-inversion load device's threshold mismatch one to one.
+     - serious
+     - The latch devices are lvt with a res_xhigh_po source resistor each (gm·R near 2), and
+       sinks take half of each side's current. Sigma 4.2 to 4.7 mV.
+     - rows hyst_samples_tt and hyst_samples_ff (every sample within 20 to 60 mV); hyst_mean
+       and hyst_sigma as stretch rows
+   * - R2
+     - Falling trip at a real fall rate. A linear fall at 1 V/ms tripped at 1.396 V at
+       ss_cold, outside 1.40 to 1.60 V, from the latch's slow regeneration.
+     - serious
+     - A 100 nA tail, a smaller latch and an lvt second-stage driver.
+     - bench fallrate, row fall_rate at every corner and at 0, 27 and 70 C
+   * - R3
+     - Slow power-up. On a 10 ms ramp cmp_out reported a good supply up to 1.07 to 1.27 V,
+       and the flag stayed low only because the unstarted bias starved the timer.
+     - serious
+     - The start-up leg keeps kicking until the unit copies can outrun a long sink, so the bias
+       and vref settle by 1.08 V at every corner and cmp_out reads right from 0.9 V up.
+     - bench slowup, rows slow_power_up (flag low from 1.1 V to the trip) and
+       slow_power_up_bias (cmp_out low from 1.1 V to the trip) at every corner
+   * - R4
+     - Dip measurement. A flag that never released counted as a long reset, so a detector
+       stuck in reset passed dip_reset.
+     - moderate
+     - A missing release is an error of the measurement, and each release must come within
+       2 ms of its return.
+     - unit test ``test_dip_flag_that_never_releases_fails``, row dip_release
+   * - R5
+     - Contact bounce. A 1 us fall that found the timer partly charged flipped the Schmitt
+       trigger while cmp_out was still high, and the flag rose for 0.24 us near 1.5 V. Resets
+       after a 1 us rise lasted only 100 to 153 us at ff_hot.
+     - serious
+     - The trigger and the ready inverter run from vmem, ready rises about 1 us late, and the
+       start-up kick is clamped so that pbias is not overdriven after a fast rise.
+     - bench bounce, rows bounce_edges and bounce_reset at every corner
+   * - R6
+     - Trip tails at the extreme corners. The corner trips sat 47 to 55 mV from 1.50 V with a
+       16 mV sigma.
+     - moderate
+     - The new comparator brought the trip sigma to 13.5 mV.
+     - rows trip_samples_ss and trip_samples_ff (every one of 30 samples within 1.40 to
+       1.60 V)
+   * - R7
+     - Crossings. At ff, 70 C and 1.1 V the comparator pair keeps only 46.8 mV of
+       source-drain voltage, against 50 mV asked.
+     - minor
+     - None yet. The comparator still reads a low supply there. Listed as pending.
+     - make crossings (outside CI), row pair_headroom of ``benches/crossings.toml``
+   * - R8
+     - The core cells held parts that are not drawn with them: the vref hold capacitor and
+       estimated wire loads.
+     - minor
+     - The hold capacitor moved to the top level, the wire loads went, and cmp_pair got a vss
+       port for its substrate ring.
+     - LVS of each core cell
+   * - R9
+     - The extracted PTAT core slowed the step bench from 23 to 48 us at ss_cold with the first
+       comparator, because its wiring loosens pbias from vdd during a fall.
+     - serious
+     - The 100 nA comparator tail of R2 brings step to 7 to 9 us on the extracted core.
+     - step at every corner on the extracted core
+   * - R10
+     - A start-up leg whose pull-down gate is on the wrong node leaves the source dead.
+     - planted
+     - A planted circuit fault.
+     - ``[[fault]]`` on row ptat_start in ``signoff/dipvane.toml``
+   * - R11
+     - The reference's M2 drawn without lvtn becomes a standard-threshold device.
+     - planted
+     - A planted layout fault.
+     - ``[[fault]]`` on lvs in ``signoff/ref_core.toml``

@@ -17,7 +17,7 @@ The ACM figures come from the equations of sections II and III, on a first desig
 | alpha (eq. 13) | 0.97 |
 | k (eq. 12) | 0.04 |
 
-The final reference runs four times that current, with four mirror legs a side and M2 four times as wide (W 19.2). The extra current is there for speed. The comparator's input gates couple to their n-well at vdd, so a fast supply fall drags vref down, and with 11.5 nA the reference needed about 25 µs to recover (see the design failures). M1 at four times the width (13.4 µm) drifted by 99 ppm/C, because the wider device has a lower specific current per square. refdrift puts zero drift at W = 15.0 µm, so the inversion levels stay within about 12% of the table. Vref is 122.7 mV at tt, 27 C and 1.8 V, with 5.3 ppm/C over 0 to 70 C (refdrift, tt, schematic). Two 7.2 pF MIM capacitors hold vref against the coupled charge.
+The final reference runs four times that current, with four mirror legs a side and M2 four times as wide (W 19.2). The extra current is there for speed. The comparator's input gates couple to their n-well at vdd, so a fast supply fall drags vref down, and with 11.5 nA the reference needed about 25 µs to recover (see the design failures). M1 at four times the width (13.4 µm) drifted by 99 ppm/C, because the wider device has a lower specific current per square. refdrift puts zero drift at W = 15.0 µm, so the inversion levels stay within about 12% of the table. Vref is 122.7 mV at tt, 27 C and 1.8 V, with 5.3 ppm/C over 0 to 70 C (refdrift, tt, schematic). Two 7.2 pF MIM capacitors at the top level hold vref against the coupled charge.
 
 The series pairs are needed because the kit's models stop at L = 20 µm. The mirror legs are longer than the w=2 l=8 unit, and the higher threshold of the longer channel gives them 0.57 of the unit current.
 
@@ -61,7 +61,7 @@ We came to this load because the first one, a plain weak-inversion latch of nfet
 - The sinks take half of each side's current, so the latch sees half of the pair's current difference, and a load error counts half at the input. The ratio is doubled to keep the hysteresis. The sinks' own mismatch moves both switching points together, so it adds offset but no spread.
 - The smaller latch (30 µm² a device) has less gate capacitance, so the 100 nA tail settles it quickly on a supply fall.
 
-By hand that is about 0.35 mV of hysteresis sigma at the input, 4.3 mV at vdd, and the 30-sample ramp runs read 4.2 to 4.7 mV. The devices are lvt because nfet_01v8 with the 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors cannot drop much more for the same reason: the hysteresis at ff_hot falls further behind tt as they grow.
+By hand that is about 0.35 mV of hysteresis sigma at the input, 4.3 mV at vdd, and the 30-sample ramp run of CI reads 4.5 mV at tt (mean 44.3 mV, ramp, tt, extracted core). The devices are lvt because nfet_01v8 with the 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors cannot drop much more for the same reason: the hysteresis at ff_hot falls further behind tt as they grow.
 
 The hysteretic load still flips more slowly close to its threshold than away from it, so the hysteresis read on a slow walk depends a little on the rate. The ramp bench walks at 0.03 V/ms through the trip windows. On a linear fall at 1 V/ms (fallrate) the trip now lies 30 to 35 mV below the slow-walk trip, against 50 to 57 mV with the first latch.
 

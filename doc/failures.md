@@ -52,3 +52,20 @@ where it was a bench of the project.
 - **A wider, shorter second-stage driver** barely helped, because at ss_cold the lvt threshold (about 0.31 V) stays above the slowly rising latch node. Dropped.
 - **Extracting the core cost about 6 mV on the 1 V/ms trip at ss_cold,** so the latch area went from 49 to 30.5 µm² a device.
 - **Extracted PTAT core slowed the step bench.** With the schematic comparator of the first release, step read 48 us at ss_cold on the extracted core against 23 us on the schematic. The core's wiring couples pbias to nstart and x, so pbias follows a supply fall less closely, the unit current drops by about half, and vref recovers more slowly from the charge that the input pair couples onto it. Halving the vref hold capacitor made it worse (52 us). The 100 nA tail of the new comparator brought step to 7 to 9 us.
+
+## Second release: start-up and reset driver
+
+- **Start-up leg let go too early.** On a 10 ms power-up it turned off near 0.8 V with the core at about 1% of its current, so cmp_out read a good supply up to 1.07 to 1.27 V. A stack of long NMOS gated by the kick now holds the sense node down until the unit copies can outrun it, near 1 V.
+- **Overdrive after a fast rise.** The unclamped kick (a strong l=2 pull) drove pbias to 200 to 780 nA a unit copy for about 100 us, so the timer charged two to three times too fast and resets on the bounce bench lasted 67 to 136 us. The kick is clamped by two diodes and the pull is a long device.
+- **Flag released while the supply fell.** A vdd-supplied Schmitt trigger flipped on a partly charged timer during a 1 us fall. The trigger now runs from vmem.
+- **vmem sag.** With the whole trigger on vmem, the feedback NMOS drew current through the weak vmem diode during the timer ramp and vmem fell by about 0.45 V, which shortened t_ready. That NMOS draws from vdd.
+- **Flag high near 0.5 V.** With only the trigger on vmem, reset_n followed vdd up to 0.53 V at ss_cold, because vmem trails vdd at a low supply. The ready inverter is on vmem too.
+- **t_ready 20% short** with thresholds referred to vmem (331 us at tt). The timer capacitor grew from 30 × 30 to 34 × 34 um.
+- **No start-up on a 50 ms ramp.** With a standard-threshold kick pull-up, the clamp diodes' leakage held the kick low, and at tt and ss_cold the source never started. The pull-up is lvt. The 10 ms bench did not show this.
+- **Flag edge at 1.100 V at ss_cold** at the end of a 1 us fall, where the trigger's feedback NMOS loses its drain and races the clear. A timer capacitor split between vdd and vss fixed bounce but broke the ramp bench, because supply rises pushed the timer up. The fix is a delay of about 1 us on the rise of ready.
+
+## Second release: layout
+
+- **Latch-up rule on ptat_core.** Magic's LU.2 wants every n+ diffusion within 15 um of a substrate tap, which the KLayout deck does not check. The weak pair got a tie ring of its own.
+- **li1 enclosure of contacts (li.5)** failed on the first unit device and was mended in the device function.
+
