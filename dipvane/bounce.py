@@ -1,37 +1,23 @@
 """Flag edges and reset lengths of the bounce bench, battery insertion with bouncing contacts."""
 
-from dipvane import waves
+from dipvane import dip, ramp, waves
 
-# A return is the supply climbing back through RETURNED after a drop below LOST
-RETURNED = 1.79
-LOST = 1.0
-
-# Judged supply range, and the highest falling trip that the specification allows
-SUPPLY_MIN = 1.1
+# Highest falling trip that the specification allows
 FALL_MAX = 1.60
 
 # A return that holds this long must end in a release
 HELD = 2e-3
 
 
-def returns(time, vdd):
-    """Times at which the supply reaches RETURNED, at insertion and after each drop."""
-    starts = [0.0] + [t for t, _ in waves.cross(time, vdd, LOST, rising=False)]
-    found = []
-    for start in starts:
-        back = waves.cross(time, vdd, RETURNED, start=start, rising=True)
-        if back and back[0][0] not in found:
-            found.append(back[0][0])
-    return found
-
-
 def measure_waves(time, vdd, reset_n):
     releases = [t for t, _ in waves.cross(time, reset_n, 0.5 * vdd, rising=True)
-                if waves.at(time, vdd, t) >= SUPPLY_MIN]
-    drops = [t for t, _ in waves.cross(time, vdd, LOST, rising=False)]
+                if waves.at(time, vdd, t) >= ramp.SUPPLY_MIN]
+    drops = [t for t, _ in waves.cross(time, vdd, dip.LOST, rising=False)]
 
+    # Insertion, then every return after a drop
+    insertion = waves.cross(time, vdd, dip.RETURNED, rising=True)[:1]
     resets = []
-    for t_return in returns(time, vdd):
+    for t_return in [t for t, _ in insertion] + dip.returns(time, vdd):
         t_drop = min([t for t in drops if t > t_return], default=time[-1])
         inside = [t for t in releases if t_return <= t < t_drop]
         if inside:

@@ -7,6 +7,16 @@ RETURNED = 1.79
 LOST = 1.0
 
 
+def returns(time, vdd):
+    """Times at which the supply climbs back through RETURNED after each drop below LOST."""
+    found = []
+    for t_drop, _ in waves.cross(time, vdd, LOST, rising=False):
+        back = waves.cross(time, vdd, RETURNED, start=t_drop, rising=True)
+        if back and back[0][0] not in found:
+            found.append(back[0][0])
+    return found
+
+
 def low_time(time, vdd, reset_n, t_return):
     """Time that reset_n stays low after t_return. A flag that never rises is an error."""
     if waves.at(time, reset_n, t_return) > 0.5 * waves.at(time, vdd, t_return):
@@ -18,19 +28,15 @@ def low_time(time, vdd, reset_n, t_return):
 
 
 def measure_waves(time, vdd, reset_n):
-    returns = []
-    for t_drop, _ in waves.cross(time, vdd, LOST, rising=False):
-        back = waves.cross(time, vdd, RETURNED, start=t_drop, rising=True)
-        if back:
-            returns.append(back[0][0])
-    if len(returns) != 2:
-        raise waves.WaveformError(f"expected two supply returns, found {len(returns)}")
+    back = returns(time, vdd)
+    if len(back) != 2:
+        raise waves.WaveformError(f"expected two supply returns, found {len(back)}")
 
     first_drop = waves.cross(time, vdd, RETURNED, rising=False)[0][0]
     if not waves.at(time, reset_n, first_drop) > 0.5 * waves.at(time, vdd, first_drop):
         raise waves.WaveformError("reset_n is not released before the first dip")
 
-    dip_low, cycle_low = (low_time(time, vdd, reset_n, t) for t in returns)
+    dip_low, cycle_low = (low_time(time, vdd, reset_n, t) for t in back)
     return [
         ("dip_low_us", dip_low * 1e6),
         ("cycle_low_us", cycle_low * 1e6),
