@@ -12,8 +12,9 @@ vlow low 0 0
 rtest_en low test_en 1k
 rtest_sel low test_sel 1k
 rtrip_test low trip_test 1k
+rtest_rst_n low test_rst_n 1k
 
-xdut vdd 0 reset_n test_en test_sel trip_test atest dipvane
+xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest dipvane
 creset reset_n 0 50f
 catest atest 0 50p
 ratest atest 0 1meg

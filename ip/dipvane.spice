@@ -8,7 +8,7 @@
 .include test_mux.spice
 .include test_buffer.spice
 
-.subckt dipvane vdd vss reset_n test_en test_sel trip_test atest
+.subckt dipvane vdd vss reset_n test_en test_sel trip_test test_rst_n atest
 
 * bias and reference
 xbias vdd vss pbias ptat_source
@@ -25,6 +25,11 @@ xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xdivider vdd vss trip_test vtap divider
 xcomparator vdd vss pbias vtap vref cmp_out comparator
 xdriver vdd vss pbias cmp_out reset_n reset_driver
+
+* test_rst_n pad pull-down
+* The self-test sequencer's only reset. An open pin holds the sequencer in reset, which also
+* gates its trip request off.
+xmleak_rst test_rst_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * test path
 xmux vdd vss test_sel vref vtap mux_out test_mux
