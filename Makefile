@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ramp fallrate slowup bounce step dip idle testread testtap bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots layout crossings
+.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,3 +51,21 @@ sim: deps
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_ramp.py $(SIM_DIR)/ramp/spec/ramp/tt_temp_27
+
+# Sequencer testbench in Icarus and Verilator
+seqsim:
+	bash tb/seqsim.sh
+
+# Sequencer through the stock OpenROAD flow, under build/flow
+flow:
+	bash flow/run.sh
+
+# Long records on the model, with each corner's parameters from the model bench
+RECORDS_DIR := build/records
+records:
+	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
+	rm -rf $(RECORDS_DIR)
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(RECORDS_DIR)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m dipvane.records $(RECORDS_DIR) doc/records.md

@@ -77,24 +77,21 @@ def switching_points(time, vdd, vtap, vref, cmp_out, t_start):
     return (points[0], points[2]), (points[1], points[3])
 
 
-def regeneration(point_slow, point_fast, rate_slow, rate_fast):
+def regeneration(point_slow, point_fast, rate_slow, rate_fast, direction):
     """Static switching point and regeneration charge from the points at two input rates.
 
     The comparator flips once the overdrive past its static point, integrated over time,
     reaches Q. On a ramp of rate s that takes an overdrive of sqrt(2 Q s), so a point read at
-    rate s lies sqrt(2 Q s) past the static one. Two rates give both.
+    rate s lies sqrt(2 Q s) past the static one in the walk's direction (-1 falling, +1 rising).
+    Two rates give both.
     """
     if rate_fast <= rate_slow or rate_slow <= 0:
         raise ModelError("the fast rate must be above the slow one")
-    sign = 1.0 if point_fast >= point_slow else -1.0
-    lag_slow, lag_fast = math.sqrt(rate_slow), math.sqrt(rate_fast)
-    k = (point_fast - point_slow) / (lag_fast - lag_slow)
-    static = point_slow - k * lag_slow
-    charge = k * k / 2.0
-    if sign * k <= 0:
-        charge = 0.0
-        static = point_slow
-    return static, charge
+    lag = direction * (point_fast - point_slow) / (math.sqrt(rate_fast) - math.sqrt(rate_slow))
+    if lag < 0:
+        raise ModelError(f"the faster walk switches earlier ({point_slow:g} V slow, {point_fast:g} V fast)")
+    static = point_slow - direction * lag * math.sqrt(rate_slow)
+    return static, lag * lag / 2.0
 
 
 def timer(time, vdd, cmp_out, reset_n, vmem, steps):
@@ -245,15 +242,21 @@ def upper_levels(leaves, name=TOP, seen=None):
 
 def with_cells(deck_text, header, netlist, params=None, stop=None):
     """The deck with the run's header, netlist and upper levels in place of its .lib and .include
-    lines, extra .param lines after the title, and optionally a new .tran stop time."""
+    lines, new values for some of its .param names, and optionally a new .tran stop time."""
     with open(netlist) as handle:
         leaves = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
     lines = deck_text.splitlines()
     out = [lines[0]]
-    out += [f".param {name}={value!r}" for name, value in (params or {}).items()]
+    missing = dict(params or {})
     placed = False
     for line in lines[1:]:
         lowered = line.lower()
+        if lowered.startswith(".param"):
+            for name in list(missing):
+                line, count = re.subn(rf"(?<![\w]){name}\s*=\s*(\{{[^}}]*\}}|\S+)",
+                                      f"{name}={missing[name]!r}", line)
+                if count:
+                    del missing[name]
         if lowered.startswith(".lib") or lowered.startswith(".include"):
             if not placed:
                 out += [f".include {header}", f".include {netlist}", upper_levels(leaves)]
@@ -266,6 +269,8 @@ def with_cells(deck_text, header, netlist, params=None, stop=None):
         out.append(line)
     if not placed:
         raise ModelError("the deck has no .lib or .include line to replace")
+    if missing:
+        raise ModelError(f"the deck has no .param {', '.join(missing)}")
     return "\n".join(out) + "\n"
 
 
@@ -305,8 +310,9 @@ def write_params(params, folder, corner):
             handle.write(f"{name} {params[name]:.9g}\n")
 
 
-def run_model(folder, profile, name, every=4):
-    """Run the model testbench on a profile [(t, v)] and return its waveform."""
+def run_model(folder, profile, name, every=4, tick=250e-9):
+    """Run the model testbench on a profile [(t, v)] and return its waveform. tick must equal
+    the model's TICK in the folder's params.svh."""
     profile_path = os.path.join(folder, name + "_profile.txt")
     with open(profile_path, "w") as handle:
         for t, v in profile:
@@ -318,7 +324,7 @@ def run_model(folder, profile, name, every=4):
                         os.path.join(ROOT, "tb", "model_tb.sv")], check=True)
     out = os.path.join(folder, name + "_model.txt")
     result = subprocess.run(["vvp", "-n", binary, f"+profile={profile_path}", f"+out={out}",
-                             f"+every={every}"], capture_output=True, text=True)
+                             f"+every={every}", f"+tick={tick:g}"], capture_output=True, text=True)
     if result.returncode != 0 or "model_tb: done" not in result.stdout:
         raise ModelError(f"model run {name} failed: {result.stdout[-300:]}{result.stderr[-300:]}")
     return waves.read(out, ["vdd", "reset_n", "cmp_out"])
@@ -357,8 +363,8 @@ def block_params(header, netlist, folder, vdd):
     falls, rises = switching_points(data["time"], data["vdd"], data["vtap"], data["vref"],
                                     data["cmp_out"], 0.55e-3)
     rates = (SLOW_RATE * params["R_NORMAL"], FAST_RATE * params["R_NORMAL"])
-    params["V_FALL_IN"], params["Q_FALL"] = regeneration(falls[0], falls[1], *rates)
-    params["V_RISE_IN"], params["Q_RISE"] = regeneration(rises[0], rises[1], *rates)
+    params["V_FALL_IN"], params["Q_FALL"] = regeneration(falls[0], falls[1], *rates, -1)
+    params["V_RISE_IN"], params["Q_RISE"] = regeneration(rises[0], rises[1], *rates, 1)
 
     # reset driver
     run_ngspice(with_cells(deck_text("benches", "model", "timer.sp"), header, netlist), folder, "timer")

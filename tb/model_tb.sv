@@ -2,14 +2,13 @@
 //
 // +profile=FILE holds "time vdd" lines in seconds and volts. +out=FILE gets the columns that
 // the ramp measurement reads (time vdd reset_n cmp_out, logic levels as volts). A sample is
-// written every +every=N ticks and on both sides of every edge. The parameter overrides come
-// from params.svh, written by the model bench.
+// written every +every=N ticks and on both sides of every edge. The supply moves every
+// +tick=SECONDS, which must match the model's own TICK. The parameter overrides come from
+// params.svh, written by the model bench.
 
 `timescale 1ns / 1ps
 
 module model_tb;
-
-  localparam real TICK = 250e-9;
 
   real vdd, atest;
   logic reset_n;
@@ -29,8 +28,8 @@ module model_tb;
   );
 
   string profile_name, out_name;
-  integer profile, out, every, status, count, tick;
-  real t_now, t0, v0, t1, v1, t_end;
+  integer profile, out, every, status, ticks;
+  real tick_s, t_now, t0, v0, t1, v1;
   logic last_reset, last_cmp;
 
   task automatic write_sample(input real t, input real v, input logic flag, input logic cmp);
@@ -41,6 +40,7 @@ module model_tb;
     if (!$value$plusargs("profile=%s", profile_name)) $fatal(1, "no +profile");
     if (!$value$plusargs("out=%s", out_name)) $fatal(1, "no +out");
     if (!$value$plusargs("every=%d", every)) every = 1;
+    if (!$value$plusargs("tick=%f", tick_s)) tick_s = 250e-9;
     profile = $fopen(profile_name, "r");
     if (profile == 0) $fatal(1, "cannot open %s", profile_name);
     out = $fopen(out_name, "w");
@@ -48,7 +48,6 @@ module model_tb;
     $fwrite(out, "time vdd reset_n cmp_out\n");
 
     // first two breakpoints
-    count = 0;
     status = $fscanf(profile, "%f %f\n", t0, v0);
     if (status != 2) $fatal(1, "%s: no first breakpoint", profile_name);
     status = $fscanf(profile, "%f %f\n", t1, v1);
@@ -57,9 +56,9 @@ module model_tb;
     vdd = v0;
     last_reset = 1'b0;
     last_cmp = 1'b0;
-    tick = 0;
+    ticks = 0;
     forever begin
-      #(TICK * 1e9);
+      #(tick_s * 1e9);
       t_now = $realtime * 1e-9;
 
       // next segment
@@ -78,13 +77,13 @@ module model_tb;
 
       // the model evaluates on the same tick; sample after it
       #0.001;
-      tick = tick + 1;
+      ticks = ticks + 1;
       if (reset_n !== last_reset || dut.cmp_out !== last_cmp) begin
         write_sample(t_now - 1e-12, vdd, last_reset, last_cmp);
         write_sample(t_now, vdd, reset_n, dut.cmp_out);
         last_reset = reset_n;
         last_cmp = dut.cmp_out;
-      end else if (tick % every == 0) begin
+      end else if (ticks % every == 0) begin
         write_sample(t_now, vdd, reset_n, dut.cmp_out);
       end
     end

@@ -129,11 +129,64 @@ Every block works at every crossing. The one miss is the comparator pair's sourc
 
 ## Self-test sequencer
 
-The sequencer belongs to the third release and is not built yet. Three rules from the design review go into its design:
+The sequencer (`rtl/selftest.sv`) runs the trip test for the production tester. The tester clocks it at 100 kHz to 1 MHz and raises test_start. The sequencer waits for the flag to be high, raises trip_test until the flag asserts, drops it, waits for the release and reports pass. test_done and test_pass then hold until test_start falls.
 
-- It is reset only by test_rst_n, samples reset_n as data through two flip-flops, and drives trip_test as the pin OR (request AND test_rst_n).
-- Every wait is bounded by a cycle count that covers at least 2 ms at the fastest permitted tester clock, because a fixed count lasts shortest there. That maximum clock frequency goes into the pin table and the datasheet, and the selftest bench runs at it.
-- Before it raises its request, it waits for the synchronised reset_n to be high, with the same timeout. A self-test started inside the power-up reset would otherwise take the power-up low for the trip and pass a part with a dead test tap. Its bench includes that case, starting during the power-up reset with the test tap disabled.
+| Port | Direction | Function |
+| --- | --- | --- |
+| clk | in | tester clock, 100 kHz to 1 MHz |
+| test_rst_n | in | asynchronous reset, active low, pulled down on the part |
+| test_start | in | request, a level |
+| trip_test_pin | in | direct trip by the tester |
+| reset_n | in | the detector's flag, sampled through two flip-flops |
+| trip_test | out | to the divider, trip_test_pin OR (request AND test_rst_n) |
+| test_done | out | the run has ended |
+| test_pass | out | the run passed, valid while test_done is high |
+
+| State | trip_test request | Next state | On timeout |
+| --- | --- | --- | --- |
+| IDLE | low | WAIT_READY once test_start is high | |
+| WAIT_READY | low | WAIT_TRIP once the synchronised flag is high | DONE, fail |
+| WAIT_TRIP | high | WAIT_RELEASE once the flag is low | DONE, fail, request dropped |
+| WAIT_RELEASE | low | DONE with pass once the flag is high | DONE, fail |
+| DONE | low | IDLE once test_start is low | |
+
+Each wait gets its own count of WAIT_CYCLES = 4000 clocks. At the fastest permitted clock of 1 MHz that is 4.0 ms, which covers the specification's 2 ms release after power-up plus our 1.5 ms bound on t_ready. At 100 kHz the same count lasts 40 ms, so a failing part costs the tester more time at the slow clock, but a good part never times out.
+
+The review rules hold as follows:
+
+- DR7. test_rst_n is the only reset, and reset_n reaches the logic only through the two-flop synchroniser, so the flag falling during its own test cannot reset the sequencer. The request is ANDed with test_rst_n after the flip-flop, so a request flip-flop that powers up at 1 cannot hold the part in reset while the pin is open. With the clock stopped mid-test, pulling test_rst_n low frees the part at once.
+- DR11. The count is sized at the fastest clock, where it lasts shortest, and the testbench runs a good part at 1 MHz and one with t_ready at its 1.5 ms bound.
+- DR12. The request is raised only after the synchronised flag has been seen high, so a request made during the power-up reset waits for the power-up release instead of taking it for the trip. The planted fault `tests/faults/selftest_ready_slip.patch` removes this wait, and the testbench then passes a part with a dead test tap.
+
+### Testbench
+
+`tb/seqsim.sh` runs the same testbench in Icarus Verilog and in Verilator and adds up the misses. Each case is a separate part on the detector model at its typical figures, powered by a 100 us ramp to 1.8 V. A defect is made by the testbench's wiring around the part, never inside the sequencer or the model. In Verilator every register starts at a random value from a fixed seed.
+
+| Case | Part | Clock | Expected |
+| --- | --- | --- | --- |
+| good_slow | good, request after power-up | 100 kHz | pass, with the flag seen low under the request |
+| good_fast | good, request after power-up | 1 MHz | pass, with the flag seen low under the request |
+| dead_tap | model's trip_test tied low | 1 MHz | fail, after one full wait |
+| stuck_flag | flag held low once the trip asserts | 1 MHz | fail, after one full wait |
+| early_dead_tap | dead tap, request during the power-up reset | 1 MHz | fail |
+| early_good | good, request during the power-up reset | 1 MHz | pass |
+| slow_release | t_ready of 1.5 ms, request during the power-up reset | 1 MHz | pass |
+| reset_test | test_rst_n low from time 0, request flip-flop forced to 1, then released with test_start low | 1 MHz | every output 0 or 1 and low within five clocks, trip_test low while forced but high with trip_test_pin, nothing moves after the release |
+| stopped_clock | clock stopped with the request high | 1 MHz | trip_test falls with test_rst_n and the flag releases |
+
+In every pass and fail case done and pass must hold for ten clocks and clear after test_start falls. The reset test catches unknown outputs only in Icarus, because Verilator has no X. With the planted fault, early_dead_tap and stopped_clock miss in both simulators (failures = 4).
+
+### Flow
+
+`flow/run.sh` puts the sequencer through the stock OpenROAD flow on sky130hd under `build/flow`, on an 80 × 80 um die with a 60 × 60 um core. The clock is 1 MHz, and every port has input or output delays of 20% of the period, with a minimum of 0. The flow repairs the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a hold margin of 0.1 ns, and repairs timing again after the clock tree with the SDC read anew. The script then times the routed design with the extracted parasitics in one OpenROAD session per corner, with a 5% derate early and late, and adds the router's DRC count to the antenna violations. The synthesised design has 90 cells and 104 after repair. It places no conb_1 cell, so the npc.2 trap of that cell does not arise. Note that the script does not run the kit's KLayout DRC on the GDS.
+
+| Figure | Slow corner | Fast corner |
+| --- | --- | --- |
+| Worst setup slack | 597.56 ns | 599.18 ns |
+| Worst hold slack | 0.707 ns | 0.219 ns |
+| Routing DRC and antenna violations | 0 | 0 |
+
+These come from `signoff sim` of the flow bench, which took under 2 minutes on two threads. The setup slack is large because the tester clock is slow. Hold is the check that binds. Its worst path at the fast corner runs between the two synchroniser flip-flops, with the port paths (minimum delay 0) about 0.1 ns behind.
 
 ## Results
 

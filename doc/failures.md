@@ -69,3 +69,8 @@ where it was a bench of the project.
 - **Latch-up rule on ptat_core.** Magic's LU.2 wants every n+ diffusion within 15 um of a substrate tap, which the KLayout deck does not check. The weak pair got a tie ring of its own.
 - **li1 enclosure of contacts (li.5)** failed on the first unit device and was mended in the device function.
 
+
+## Third release: self-test sequencer
+
+- **Reset test missed with every output at 0.** Icarus Verilog 13 returns 1 from `$isunknown` on a concatenation of bit-selects (`{done[6], pass[6]}`) even when every bit is 0 or 1, while a whole vector or a single bit-select reads correctly. The testbench now checks each output on its own with `===` against 0 and 1.
+- **Sequencer at X for a whole run in Icarus.** The early cases raised test_rst_n at time 0, while it had been low only through its declaration. A value set by a declaration is no edge, so the asynchronous reset never fired, and with test_rst_n already high the first clock did not reset the flip-flops either. The testbench holds test_rst_n low for 10 us before it rises, as the pad pull-down does on the part. In silicon the reset acts on the level, but a tester program should still hold test_rst_n low for a few clocks before a request.
