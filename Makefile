@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ramp fallrate slowup bounce step dip idle testread testtap bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records
+.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records acm
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,3 +69,10 @@ records:
 	  signoff sim $(CONFIG) model --corner $$corner --out $(RECORDS_DIR)/$$corner || exit 1; \
 	done
 	$(PYTHON) -m dipvane.records $(RECORDS_DIR) doc/records.md
+
+# ACM figures of the reference pair at tt, 27 C and 1.8 V (schematic, which has the drawn core's DC)
+acm:
+	mkdir -p build/acm
+	sed 's|\.\./ip/|../../ip/|' benches/acm.sp > build/acm/acm.sp
+	cd build/acm && ngspice -b acm.sp > acm.log 2>&1
+	$(PYTHON) -m dipvane.acm build/acm

@@ -67,7 +67,9 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - serious
      - test_rst_n with a pull-down resets the sequencer. reset_n is sampled as data. trip_test
        is the pin OR the gated request. Waits are bounded by a cycle count.
-     - not built yet (third release), listed as pending
+     - seqsim cases reset_test (outputs known, request forced to 1 while test_rst_n is low),
+       stopped_clock, dead_tap and stuck_flag, in Icarus and Verilator; the pull-down on
+       test_rst_n is in the top level
    * - DR8
      - Test entry with a grounded mux_out shares charge with vtap and gives a spurious reset.
      - moderate
@@ -96,9 +98,10 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - A self-test wait count sized for 2 ms at the slowest tester clock lasts only 0.2 ms at
        a ten times faster clock, so good parts time out.
      - serious
-     - The count must cover 2 ms at the fastest permitted tester clock, which the pin table
-       will state, and the selftest bench runs at that clock.
-     - not built yet (third release), listed as pending
+     - The count (4000 clocks) covers 2 ms plus the 1.5 ms bound on t_ready at the fastest
+       permitted tester clock of 1 MHz, which the pin table states.
+     - seqsim cases good_fast and slow_release (t_ready of 1.5 ms at 1 MHz); selftest at every
+       corner, clocked at 1 MHz
    * - DR12
      - A self-test started during the power-up reset samples reset_n low, takes it as the
        trip, and passes a part whose test tap is dead.
@@ -106,7 +109,9 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - The sequencer waits for the synchronised reset_n to be high, with the same timeout,
        before it raises its request. A bench case starts in the power-up reset with the test
        tap disabled.
-     - not built yet (third release), listed as pending
+     - seqsim case early_dead_tap, and the planted fault selftest_ready_slip (the sequencer
+       without that wait), which seqsim catches; selftest starts its request inside the
+       power-up reset
    * - R1
      - Hysteresis under mismatch. Of 30 ramp samples at tt four read 64 to 71 mV (sigma
        11.6 mV), and at ff_hot four read 17.8 to 19.6 mV, because each switching point carried
