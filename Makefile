@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/dipvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ramp fallrate slowup bounce step dip idle testread testtap bufstab ptatstart refdrift
+BENCHES := ramp fallrate slowup bounce step dip idle testread testtap selftest bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records acm
+.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records acm cosim
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +19,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
+# Sequencer for the selftest bench's d_cosim, compiled for Icarus under build/cosim
+COSIM_DIR := build/cosim
+cosim:
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not installed" >&2; exit 1; }
+	mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -o $(COSIM_DIR)/selftest.vvp tb/selftest_cosim.sv rtl/selftest.sv
+
 # Sign-off of every configuration: the drawn cells, then every row at every corner.
 # The pending list is printed whatever the verdict.
 signoff:
@@ -29,7 +36,7 @@ signoff:
 	echo "== signoff/pending: rows not met yet and parts not built yet"; cat signoff/pending; \
 	exit $$status
 
-test: layout unit signoff
+test: layout cosim unit signoff
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := ptatstart refdrift bufstab step testread lowhold
@@ -39,7 +46,7 @@ crossings:
 	@cat build/crossings/spec/table.md
 
 # Typical benches, one folder each, and their tables
-sim: deps
+sim: deps cosim
 	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
 	rm -rf $(SIM_DIR)
 	@for bench in $(BENCHES); do \

@@ -32,7 +32,7 @@ def test_bad_waveform_fails(case, message):
 
 @pytest.mark.parametrize("module", ["dipvane.step", "dipvane.dip", "dipvane.testread",
                                     "dipvane.fallrate", "dipvane.slowup", "dipvane.bounce",
-                                    "dipvane.testtap"])
+                                    "dipvane.testtap", "dipvane.selftest"])
 def test_every_bench_fails_on_an_empty_file(module):
     result = run(module, os.path.join(CASES, "empty.txt"))
     assert result.returncode != 0

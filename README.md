@@ -84,8 +84,13 @@ The falling trip sigma of 13.5 mV misses the 12 mV stretch goal, which is open i
 | test_sel | input | Mux select, 0 reads vref and 1 reads vtap, weak pull-down |
 | trip_test | input | Selects the test tap, which moves the falling trip to about 2.2 V, weak pull-down |
 | atest | output | Buffered test reading into 50 pF in parallel with 1 Mohm, pulled to vss while test_en is low |
+| test_clk | input | Self-test sequencer clock from the tester, 100 kHz to 1 MHz |
+| test_rst_n | input | Asynchronous reset of the sequencer, active low, weak pull-down |
+| test_start | input | Starts a self-test while high |
+| test_done | output | The self-test has ended |
+| test_pass | output | The self-test passed, valid while test_done is high |
 
-The test inputs take 1.8 V CMOS levels. Their pull-downs draw about 3 µA each while an input is driven high. The self-test sequencer and its test_rst_n pin belong to the third release and are not built yet.
+The test inputs take 1.8 V CMOS levels. Their pull-downs draw about 3 µA each while an input is driven high. The datasheet, `doc/datasheet.md`, has the operating conditions, the electrical characteristics with their minimum, typical and maximum, the typical curves, the self-test sequence and the model's use.
 
 ## Using the repository
 
@@ -94,20 +99,29 @@ On a fresh machine with the flow's tools on PATH, these commands cover the work:
 ```
 make layout     # draws the core cells into build/gds
 make sim        # installs the Python packages, runs every bench at tt and prints their table
-make test       # layout, unit tests of the measurement code, then signoff run on every configuration
+make cosim      # compiles the sequencer for the selftest bench into build/cosim
+make test       # layout, the sequencer, unit tests of the measurement code, then signoff run on every configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+make seqsim     # the sequencer's testbench in Icarus and Verilator
+make flow       # the sequencer through the stock OpenROAD flow on sky130hd
+make records    # the model over a 1 s power-up, a 10 s discharge and 1000 brown-outs
+make acm        # the reference pair's ACM figures
 ```
 
 `make test` is what CI runs (`.ci/run`). It runs `signoff run` on each configuration in `signoff/`: one for each drawn core cell (kind analog, with DRC, LVS and one row on the cell) and `dipvane.toml` (kind models), which holds every row of the specification on the whole detector with the extracted core. It needs the project's sign-off tool, `signoff`, which is installed on the flow machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make test` prints at the end.
 
-After `make test`, `python3 doc/results.py` rewrites the results table above from the run's values.
+After `make test`, `python3 doc/results.py` rewrites the results table above and the datasheet's electrical characteristics from the run's values.
 
 | Folder | Contents |
 | --- | --- |
 | `ip/` | One subcircuit a file, leaves first, `dipvane.spice` on top |
 | `benches/` | ngspice decks, one for each bench of the sign-off configurations, and the crossings configuration |
 | `layout/` | `core.py`, the klayout.db script that draws the core cells |
+| `model/` | The real-number SystemVerilog model of the detector |
+| `rtl/` | The self-test sequencer |
+| `tb/` | SystemVerilog testbenches of the model and the sequencer |
+| `flow/` | The sequencer's OpenROAD set-up and its flow script |
 | `dipvane/` | Python measurement code that reads trips, delays and errors from the waveforms |
 | `tests/` | Unit tests of that code, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design notes, the design review table and the design failures |
+| `doc/` | The datasheet, design notes, the design review table, the design failures, the long records and the plots |

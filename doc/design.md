@@ -127,6 +127,21 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 
 Every block works at every crossing. The one miss is the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, 46.8 mV against the 50 mV that the crossings configuration asks. The comparator still reads a low supply correctly there, but the margin is thin, because the latch's source resistors lift its nodes by about 70 mV. It is listed in `signoff/pending`.
 
+## Model
+
+The real-number model (`model/dipvane_model.sv`) follows the detector's equations: the tap ratio times vdd against vref, a comparator that flips once its overdrive past a static switching point has integrated to a regeneration charge, a timer that charges for t_ready while the comparator reports a good supply, and a supply-loss clear that acts when vdd falls V_DROP below a memory of its peak. The datasheet lists the equations and parameters.
+
+The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) measures the parameters at its corner from four block decks in `benches/model/`, which it rewrites to include the run's header and cell netlist, so the drawn core is extracted:
+
+| Deck | Circuit | Parameters |
+| --- | --- | --- |
+| bias | ptat_source, ref_core and the vref hold capacitor, 2 ms power-up, then 1.8 V and 1.5 V | VREF, VREF_LINE, V_BIAS |
+| divider | both taps at 1.5 V | R_NORMAL, R_TEST |
+| comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
+| timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
+
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then runs the model on the ramp bench's supply profile in Icarus, measures it with the ramp code, and simulates the transistors' falling walk itself (the ramp deck stopped at the end of its slow window). With `signoff sim` on the extracted core the model's falling trip agreed with the transistors' within 0.65 mV at tt, 0.31 mV at ss_cold and 0.08 mV at ff_hot, each run taking about a minute. The model's hysteresis read 44.4, 45.8 and 33.6 mV, against 35.4 to 46.8 mV on the transistors' ramp.
+
 ## Self-test sequencer
 
 The sequencer (`rtl/selftest.sv`) runs the trip test for the production tester. The tester clocks it at 100 kHz to 1 MHz and raises test_start. The sequencer waits for the flag to be high, raises trip_test until the flag asserts, drops it, waits for the release and reports pass. test_done and test_pass then hold until test_start falls.
@@ -187,6 +202,24 @@ In every pass and fail case done and pass must hold for ten clocks and clear aft
 | Routing DRC and antenna violations | 0 | 0 |
 
 These come from `signoff sim` of the flow bench, which took under 2 minutes on two threads. The setup slack is large because the tester clock is slow. Hold is the check that binds. Its worst path at the fast corner runs between the two synchroniser flip-flops, with the port paths (minimum delay 0) about 0.1 ns behind.
+
+## Self-test in ngspice
+
+The selftest bench runs the sequencer's RTL on the whole detector in one transient. Icarus runs the RTL inside ngspice through a d_cosim instance. `tb/selftest_cosim.sv` packs the sequencer's pins into one input vector and one output vector, because d_cosim connects ports by position, and the first node of each vector is its most significant bit. `make cosim` compiles the wrapper and `rtl/selftest.sv` into `build/cosim/selftest.vvp`, and the bench fails when that file has not been built.
+
+The supply rises from 0 to 1.8 V in 100 µs through 1 ohm. The tester's clock runs at 1 MHz, the fastest that the pin allows, where every wait count is shortest. It has 5 ns edges and reaches the sequencer through 1 kohm into 300 fF of pin capacitance. test_rst_n, test_start and trip_test_pin also come through 1 kohm, and trip_test_pin stays low. test_rst_n rises 20 µs after the supply settles and test_start 50 µs later, well inside the power-up reset, so the sequencer must first wait for the power-up release. Its trip_test output drives the detector's trip_test pin through 1 kohm, and reset_n with its 50 fF load goes back to the sequencer. Each bridge between ngspice and Icarus switches at half the supply with no band between its thresholds. A level inside the band would reach Icarus as x, and a clock that passes through x gives two rising edges. The run lasts 2 ms.
+
+`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). With the extracted core:
+
+| Corner | request_us | assert_us | release_us | done_us | pass |
+| --- | --- | --- | --- | --- | --- |
+| tt, 27 C | 547.5 | 6.4 | 489.4 | 1048.5 | 1 |
+| ss, 0 C | 660.5 | 8.9 | 618.4 | 1292.5 | 1 |
+| ff, 70 C | 435.5 | 4.3 | 361.7 | 806.5 | 1 |
+
+The request rises 2 to 3 µs after the power-up release, two clocks in the synchroniser and one in the wait. The release after the request drops comes 30 to 60 µs later than t_ready on the ramp bench's power-up (the reset driver's table). On a copy with the test tap switch wired to the normal tap, so that trip_test no longer moves the trip, the request rose after the power-up release as before, the flag never fell and pass read 0 (`signoff sim` at tt and ss_cold, outside CI). We did not make that a planted fault of the configuration, because each selftest run costs 3 to 4 minutes a corner, and seqsim's early_dead_tap case holds the same sequence on the model.
+
+A run takes 3 to 4 minutes a corner. The deck sets `xtrtol` to 7, because XSPICE devices otherwise make ngspice cut trtol to 1 (see the design failures).
 
 ## Results
 

@@ -74,3 +74,7 @@ where it was a bench of the project.
 
 - **Reset test missed with every output at 0.** Icarus Verilog 13 returns 1 from `$isunknown` on a concatenation of bit-selects (`{done[6], pass[6]}`) even when every bit is 0 or 1, while a whole vector or a single bit-select reads correctly. The testbench now checks each output on its own with `===` against 0 and 1.
 - **Sequencer at X for a whole run in Icarus.** The early cases raised test_rst_n at time 0, while it had been low only through its declaration. A value set by a declaration is no edge, so the asynchronous reset never fired, and with test_rst_n already high the first clock did not reset the flip-flops either. The testbench holds test_rst_n low for 10 us before it rises, as the pad pull-down does on the part. In silicon the reset acts on the level, but a tester program should still hold test_rst_n low for a few clocks before a request.
+
+## Third release: self-test bench
+
+- **Self-test run 70% slower than needed.** ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), whatever `.option trtol` says. The first 200 µs of the bench took 36 s at tt that way and 21 s with trtol at 7. The deck now sets `xtrtol=7` in its control block, the value that every other bench runs with, and the figures at tt moved by less than 0.1 µs.
