@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ramp fallrate slowup bounce step dip idle testread testtap selftest bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records acm cosim
+.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records acm cosim curves
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -83,3 +83,21 @@ acm:
 	sed 's|\.\./ip/|../../ip/|' benches/acm.sp > build/acm/acm.sp
 	cd build/acm && ngspice -b acm.sp > acm.log 2>&1
 	$(PYTHON) -m dipvane.acm build/acm
+
+# Datasheet curves from the extracted core, outside CI, three ngspice runs at a time
+CURVES_DIR := build/curves
+CURVES_CONFIG := benches/curves.toml
+CURVES_SIM := signoff sim $(CURVES_CONFIG) -j 3
+curves: deps
+	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
+	@test -f build/gds/cmp_pair.gds || { echo "error: no drawn core in build/gds, run make layout first" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	rm -rf $(CURVES_DIR)
+	$(CURVES_SIM) ramp --corner tt,ss_cold,ff_hot --at temp=0,20,35,50,70 --samples 0 --out $(CURVES_DIR)/ramp_temp
+	$(CURVES_SIM) ramp --corner tt --samples 30 --out $(CURVES_DIR)/ramp_samples
+	$(CURVES_SIM) fallrate --corner tt,ss_cold,ff_hot --at rate=100,300,1000,3000,10000 --out $(CURVES_DIR)/fallrate
+	$(CURVES_SIM) supply --corner tt,ss_cold,ff_hot --at vdd=1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,1.95 --out $(CURVES_DIR)/supply
+	$(CURVES_SIM) dip testread --corner tt --out $(CURVES_DIR)/typical
+	$(CURVES_SIM) bufstab --corner tt,ss_cold,ff_hot --out $(CURVES_DIR)/bufstab
+	$(PYTHON) benches/curves/immunity.py $(CURVES_DIR)/immunity
+	$(PYTHON) doc/curves.py $(CURVES_DIR)

@@ -27,6 +27,10 @@ ac dec 50 10 1g
 let loop = v(out)/v(in)/(1 - v(out)/v(in))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata bufstab.txt loop_db loop_deg
 
 let ugf_hz = -1
 let phase_deg = -999

@@ -29,23 +29,24 @@ xmsp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.5
 xmsn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * load diodes
-* Each latch device has its own source resistor of about 2.6 Mohm, which drops about 70 mV and
-* divides its threshold mismatch by roughly 3 at the switching points. The devices are lvt,
+* Each latch device has its own source resistor of about 2.1 Mohm, which drops about 55 mV and
+* divides its threshold mismatch by roughly 2.5 at the switching points. The devices are lvt,
 * because nfet_01v8 with that drop left the input pair too little drain voltage at ff 70 C.
+* Resistors 25% longer left the pair only 47 mV there at a 1.1 V supply.
 * At 30 um2 a device the gates still dominate the latch node capacitance. Larger devices
 * matched better but delayed the trip on a 1 V/ms fall.
 xmdp outp outp sdp vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=2.9 ad=3.045 as=3.045 pd=21.58 ps=21.58
 xmdn outn outn sdn vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=2.9 ad=3.045 as=3.045 pd=21.58 ps=21.58
-xrdp sdp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=560
-xrdn sdn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=560
+xrdp sdp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=448
+xrdn sdn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=448
 
 * cross-coupled pair
-* Width ratio 1.17, with resistors shorter by the same ratio. The hysteresis moves by about
+* Width ratio 1.16, with resistors shorter by the same ratio. The hysteresis moves by about
 * 4 mV at vdd for each 0.01 of ratio.
-xmcp outp outn scp vss sky130_fd_pr__nfet_01v8_lvt w=12.285 l=2.9 ad=3.563 as=3.563 pd=25.15 ps=25.15
-xmcn outn outp scn vss sky130_fd_pr__nfet_01v8_lvt w=12.285 l=2.9 ad=3.563 as=3.563 pd=25.15 ps=25.15
-xrcp scp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=478.6
-xrcn scn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=478.6
+xmcp outp outn scp vss sky130_fd_pr__nfet_01v8_lvt w=12.18 l=2.9 ad=3.532 as=3.532 pd=24.94 ps=24.94
+xmcn outn outp scn vss sky130_fd_pr__nfet_01v8_lvt w=12.18 l=2.9 ad=3.532 as=3.532 pd=24.94 ps=24.94
+xrcp scp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=386.2
+xrcn scn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=386.2
 
 * second stage, one unit copy as load
 * The lvt driver switches while the rising latch node is still low in its swing, which

@@ -106,6 +106,7 @@ make seqsim     # the sequencer's testbench in Icarus and Verilator
 make flow       # the sequencer through the stock OpenROAD flow on sky130hd
 make records    # the model over a 1 s power-up, a 10 s discharge and 1000 brown-outs
 make acm        # the reference pair's ACM figures
+make curves     # the datasheet's typical curves, doc/curve_*.png, from runs under build/curves
 ```
 
 `make test` is what CI runs (`.ci/run`). It runs `signoff run` on each configuration in `signoff/`: one for each drawn core cell (kind analog, with DRC, LVS and one row on the cell) and `dipvane.toml` (kind models), which holds every row of the specification on the whole detector with the extracted core. It needs the project's sign-off tool, `signoff`, which is installed on the flow machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make test` prints at the end.
@@ -115,7 +116,7 @@ After `make test`, `python3 doc/results.py` rewrites the results table above and
 | Folder | Contents |
 | --- | --- |
 | `ip/` | One subcircuit a file, leaves first, `dipvane.spice` on top |
-| `benches/` | ngspice decks, one for each bench of the sign-off configurations, and the crossings configuration |
+| `benches/` | ngspice decks, one for each bench of the sign-off configurations, the crossings configuration, and the configuration of the datasheet curves with their own decks and dip bisection in `benches/curves/` |
 | `layout/` | `core.py`, the klayout.db script that draws the core cells |
 | `model/` | The real-number SystemVerilog model of the detector |
 | `rtl/` | The self-test sequencer |
