@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ramp fallrate slowup bounce step dip idle testread testtap selftest bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps plots layout crossings seqsim flow records acm cosim curves
+.PHONY: test unit signoff sim deps layout crossings seqsim flow records acm cosim curves
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -53,11 +53,6 @@ sim: deps cosim
 	  signoff sim $(CONFIG) $$bench --corner tt --out $(SIM_DIR)/$$bench || exit 1; \
 	done
 	@cat $(SIM_DIR)/*/spec/table.md
-
-# Ramp waveform plot of the README, from the typical run of make sim
-plots:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plot_ramp.py $(SIM_DIR)/ramp/spec/ramp/tt_temp_27
 
 # Sequencer testbench in Icarus and Verilator
 seqsim:

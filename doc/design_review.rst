@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner. The table keeps every fault that held, what was changed, and the test or run in CI
-that now covers it. DR10 to DR12 came from a second reading of the plan, after the first circuits. R1 to R11 came
-from a review of the first release with decks outside the project, and from its second release.
+that now covers it. DR10 to DR12 came from a second reading of the plan, after the first circuits. R1 to R13 came
+from a review of the first release with decks outside the project, and from its second and third
+releases.
 A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
 
 .. list-table::
@@ -161,8 +162,11 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - Crossings. At ff, 70 C and 1.1 V the comparator pair keeps only 46.8 mV of
        source-drain voltage, against 50 mV asked.
      - minor
-     - None yet. The comparator still reads a low supply there. Listed as pending.
-     - make crossings (outside CI), row pair_headroom of ``benches/crossings.toml``
+     - The latch's source resistors are 20% shorter, which gives 58.6 mV there, and the
+       cross-coupled ratio went from 1.17 to 1.16 to keep the hysteresis centred in its
+       window under mismatch.
+     - make crossings (outside CI), row pair_headroom of ``benches/crossings.toml``; rows
+       hyst_samples_tt and hyst_samples_ff
    * - R8
      - The core cells held parts that are not drawn with them: the vref hold capacitor and
        estimated wire loads.
@@ -186,3 +190,15 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - planted
      - A planted layout fault.
      - ``[[fault]]`` on lvs in ``signoff/ref_core.toml``
+   * - R12
+     - The divider's bottom leg typed with a wrong digit moves the trip of the transistors and
+       of the model together, so the model's agreement row alone cannot see it.
+     - planted
+     - A planted circuit fault that moves a model figure.
+     - ``[[fault]]`` on row model_fall in ``signoff/dipvane.toml``
+   * - R13
+     - A sequencer that raises its request without first seeing the released flag passes a
+       part with a dead test tap when the test starts in the power-up reset (DR12).
+     - planted
+     - A planted logic fault.
+     - ``[[fault]]`` on row seq_bench in ``signoff/dipvane.toml``

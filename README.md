@@ -67,9 +67,9 @@ The table below holds every row of the sign-off configuration with its worst fig
 | bounce_reset | ≥ 200 us | 313.6 us | bounce, ff_hot, 70 C, extracted core | 3, from 313.6 to 509.3 |
 <!-- end of results -->
 
-![Ramp bench at tt and 27 C](doc/ramp_tt.png)
+![Ramp and dip benches at tt and 27 C](doc/curve_waveforms.png)
 
-The plot shows the ramp bench at tt and 27 C on the schematic (made by `make sim plots`). The supply rises in 100 µs, walks down slowly through the falling trip, rests at 1.2 V and 1.1 V, and climbs through the rising trip to 1.95 V. The flag follows the comparator down at once and up one t_ready later.
+The plot shows the ramp and dip benches at tt and 27 C on the extracted core (made by `make curves`). On the ramp the supply rises in 100 µs, walks down slowly through the falling trip, rests at 1.2 V and 1.1 V, and climbs through the rising trip to 1.95 V. The flag follows the comparator down at once and up one t_ready later. On the dip bench the flag stays low for at least t_ready after a 20 µs dip to 0.8 V and after a power cycle.
 
 The falling trip sigma of 13.5 mV misses the 12 mV stretch goal, which is open in `signoff/pending`. Every one of the 30 mismatch samples holds the hysteresis within 20 to 60 mV at tt and at ff_hot (sigma 4.5 mV around 44.3 mV at tt) and the falling trip within 1.40 to 1.60 V at ss_cold and ff_hot.
 

@@ -53,15 +53,15 @@ To move the trip, scale the six bottom-leg lengths together. For a ratio r the s
 
 The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well at vdd. The common mode is only vref, and the body effect lifts the pair's source enough to leave the load its headroom at ff and 70 C. The tail is ten unit copies (100 nA).
 
-The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.17 times as wide. Each latch device has its own res_xhigh_po source resistor of about 2.6 Mohm (2.2 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 25 nA of the 50 nA on each side. A second stage with an lvt driver and one unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low.
+The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.16 times as wide. Each latch device has its own res_xhigh_po source resistor of about 2.1 Mohm (1.8 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 25 nA of the 50 nA on each side. A second stage with an lvt driver and one unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low.
 
 We came to this load because the first one, a plain weak-inversion latch of nfet_01v8 (41.6 µm² a device, ratio 1.07), gave a hysteresis of 45.7 mV mean and 11.6 mV sigma at tt. Each switching point carries the relative current error of one diode against the opposite cross-coupled device, and in weak inversion that error refers to the input one to one. Three things now shrink it:
 
-- The source resistor drops about 70 mV, about twice n·UT, so gm·R is near 2 and the current error from a threshold mismatch falls by about 3.
+- The source resistor drops about 55 mV, about 1.6 times n·UT, so the current error from a threshold mismatch falls by about 2.5.
 - The sinks take half of each side's current, so the latch sees half of the pair's current difference, and a load error counts half at the input. The ratio is doubled to keep the hysteresis. The sinks' own mismatch moves both switching points together, so it adds offset but no spread.
 - The smaller latch (30 µm² a device) has less gate capacitance, so the 100 nA tail settles it quickly on a supply fall.
 
-By hand that is about 0.35 mV of hysteresis sigma at the input, 4.3 mV at vdd, and the 30-sample ramp run of CI reads 4.5 mV at tt (mean 44.3 mV, ramp, tt, extracted core). The devices are lvt because nfet_01v8 with the 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors cannot drop much more for the same reason: the hysteresis at ff_hot falls further behind tt as they grow.
+By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 4.9 mV (mean 42.5 mV, `signoff sim`, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 to keep the hysteresis centred (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
 
 The hysteretic load still flips more slowly close to its threshold than away from it, so the hysteresis read on a slow walk depends a little on the rate. The ramp bench walks at 0.03 V/ms through the trip windows. On a linear fall at 1 V/ms (fallrate) the trip now lies 30 to 35 mV below the slow-walk trip, against 50 to 57 mV with the first latch.
 
@@ -120,12 +120,12 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | refdrift, vref at 27 C | 119.1 mV | 126.2 mV | 118.0 mV | 125.2 mV |
 | refdrift, drift | 28.3 ppm/C | 30.0 ppm/C | 11.8 ppm/C | 47.0 ppm/C |
 | bufstab, phase margin | 90.5 deg | 91.3 deg | | |
-| step, assertion | 8.7 µs | 4.5 µs | | |
+| step, assertion | 8.6 µs | 4.4 µs | | |
 | testread, error and glitches | 3.6 mV, 0 | 2.6 mV, 0 | | |
 | lowhold, flag and comparator errors | | | 0 | 0 |
-| lowhold, input pair source-drain voltage | | | 200 mV | 46.8 mV |
+| lowhold, input pair source-drain voltage | | | 217.5 mV | 58.6 mV |
 
-Every block works at every crossing. The one miss is the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, 46.8 mV against the 50 mV that the crossings configuration asks. The comparator still reads a low supply correctly there, but the margin is thin, because the latch's source resistors lift its nodes by about 70 mV. It is listed in `signoff/pending`.
+Every block works at every crossing, and every row of the crossings configuration is met. The first run missed one, the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, at 46.8 mV against the 50 mV asked, because the latch's source resistors then lifted its nodes by about 70 mV. With the shorter resistors of the third release it reads 58.6 mV. The table is from `make crossings` on commit b278ea5, which made that change.
 
 ## Model
 
@@ -140,7 +140,7 @@ The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) 
 | comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
 | timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
 
-The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then runs the model on the ramp bench's supply profile in Icarus, measures it with the ramp code, and simulates the transistors' falling walk itself (the ramp deck stopped at the end of its slow window). With `signoff sim` on the extracted core the model's falling trip agreed with the transistors' within 0.65 mV at tt, 0.31 mV at ss_cold and 0.08 mV at ff_hot, each run taking about a minute. The model's hysteresis read 44.4, 45.8 and 33.6 mV, against 35.4 to 46.8 mV on the transistors' ramp.
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then runs the model on the ramp bench's supply profile in Icarus, measures it with the ramp code, and simulates the transistors' falling walk itself (the ramp deck stopped at the end of its slow window). In the model runs of `make records` on commit b278ea5 (extracted core) the model's falling trip agreed with the transistors' within 0.38 mV at tt, 0.47 mV at ss_cold and 0.27 mV at ff_hot, each run taking about a minute. The model's hysteresis read 42.3, 43.9 and 33.2 mV, close to the transistors' ramp figures in the README.
 
 ## Self-test sequencer
 
@@ -209,13 +209,13 @@ The selftest bench runs the sequencer's RTL on the whole detector in one transie
 
 The supply rises from 0 to 1.8 V in 100 µs through 1 ohm. The tester's clock runs at 1 MHz, the fastest that the pin allows, where every wait count is shortest. It has 5 ns edges and reaches the sequencer through 1 kohm into 300 fF of pin capacitance. test_rst_n, test_start and trip_test_pin also come through 1 kohm, and trip_test_pin stays low. test_rst_n rises 20 µs after the supply settles and test_start 50 µs later, well inside the power-up reset, so the sequencer must first wait for the power-up release. Its trip_test output drives the detector's trip_test pin through 1 kohm, and reset_n with its 50 fF load goes back to the sequencer. Each bridge between ngspice and Icarus switches at half the supply with no band between its thresholds. A level inside the band would reach Icarus as x, and a clock that passes through x gives two rising edges. The run lasts 2 ms.
 
-`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). With the extracted core:
+`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). From `signoff sim` on commit b278ea5, extracted core:
 
 | Corner | request_us | assert_us | release_us | done_us | pass |
 | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 547.5 | 6.4 | 489.4 | 1048.5 | 1 |
-| ss, 0 C | 660.5 | 8.9 | 618.4 | 1292.5 | 1 |
-| ff, 70 C | 435.5 | 4.3 | 361.7 | 806.5 | 1 |
+| tt, 27 C | 546.5 | 6.2 | 489.5 | 1047.5 | 1 |
+| ss, 0 C | 659.5 | 8.7 | 618.4 | 1291.5 | 1 |
+| ff, 70 C | 435.5 | 4.3 | 361.6 | 806.5 | 1 |
 
 The request rises 2 to 3 µs after the power-up release, two clocks in the synchroniser and one in the wait. The release after the request drops comes 30 to 60 µs later than t_ready on the ramp bench's power-up (the reset driver's table). On a copy with the test tap switch wired to the normal tap, so that trip_test no longer moves the trip, the request rose after the power-up release as before, the flag never fell and pass read 0 (`signoff sim` at tt and ss_cold, outside CI). We did not make that a planted fault of the configuration, because each selftest run costs 3 to 4 minutes a corner, and seqsim's early_dead_tap case holds the same sequence on the model.
 
