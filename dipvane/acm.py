@@ -10,7 +10,6 @@ Reference: Design and Application", section III.
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -65,13 +64,6 @@ def figures(vgs, id2, id1, i2, i1, leg):
     ]
 
 
-def printed(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not match:
-        raise waves.WaveformError(f"no '{name} =' in the deck's output")
-    return float(match.group(1))
-
-
 def measure(folder):
     path = os.path.join(folder, "acm.log")
     if not os.path.exists(path):
@@ -79,9 +71,9 @@ def measure(folder):
     with open(path) as handle:
         log = handle.read()
     data = waves.read(os.path.join(folder, "acm.txt"), ["vgs", "id2", "id1"])
-    return [("vref_mv", printed(log, "vref") * 1e3)] + figures(
-        data["vgs"], data["id2"], data["id1"], printed(log, "i2"), printed(log, "i1"),
-        printed(log, "leg"))
+    return [("vref_mv", waves.printed(log, "vref") * 1e3)] + figures(
+        data["vgs"], data["id2"], data["id1"], waves.printed(log, "i2"), waves.printed(log, "i1"),
+        waves.printed(log, "leg"))
 
 
 if __name__ == "__main__":

@@ -289,13 +289,6 @@ def run_ngspice(text, folder, name):
     return log
 
 
-def printed(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not match:
-        raise ModelError(f"no '{name} =' in the ngspice output")
-    return float(match.group(1))
-
-
 # The model in Icarus
 
 
@@ -349,8 +342,8 @@ def block_params(header, netlist, folder, vdd):
     # divider
     log = run_ngspice(with_cells(deck_text("benches", "model", "divider.sp"), header, netlist),
                       folder, "divider")
-    params["R_NORMAL"] = printed(log, "r_normal")
-    params["R_TEST"] = printed(log, "r_test")
+    params["R_NORMAL"] = waves.printed(log, "r_normal")
+    params["R_TEST"] = waves.printed(log, "r_test")
     for name in ("R_NORMAL", "R_TEST"):
         if not 0.01 < params[name] < 0.5:
             raise ModelError(f"{name} = {params[name]:g} is not a divider ratio")

@@ -85,17 +85,10 @@ def flag_runs(time, vdd, reset_n):
     if not np.any(high):
         raise waves.WaveformError("reset_n never releases")
     first = int(np.argmax(high))
-    runs = []
-    fall = None
-    for index in range(first + 1, len(time)):
-        if fall is None and not high[index]:
-            fall = time[index]
-        elif fall is not None and high[index]:
-            runs.append((fall, time[index]))
-            fall = None
-    if fall is not None:
-        runs.append((fall, None))
-    return runs
+    lows = ramp.runs(time[first:], ~high[first:])
+    if lows and not high[-1]:
+        lows[-1] = (lows[-1][0], None)
+    return lows
 
 
 def power_up_figures(time, vdd, reset_n):

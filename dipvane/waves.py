@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -79,6 +80,17 @@ def cross(time, signal, level, start=None, rising=None):
 def at(time, signal, when):
     """Signal value at a time, linearly interpolated."""
     return float(np.interp(when, time, signal))
+
+
+def printed(log, name):
+    """The number that a deck printed as 'name = value'."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise WaveformError(f"no '{name} =' in the simulator's output")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise WaveformError(f"'{name} = {match.group(1)}' is not a number") from None
 
 
 def logic(signal, supply):

@@ -4,6 +4,7 @@ import sys
 
 import pytest
 
+from dipvane import waves
 from tests import detector
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -68,3 +69,12 @@ def test_time_running_backwards_fails(tmp_path):
     result = run("dipvane.ramp", str(path))
     assert result.returncode != 0
     assert "backwards" in result.stderr
+
+
+def test_printed_figure_read_and_refused():
+    log = "noise\nr_normal = 0.0804\nr_test = nan!\n"
+    assert waves.printed(log, "r_normal") == 0.0804
+    with pytest.raises(waves.WaveformError, match="not a number"):
+        waves.printed(log, "r_test")
+    with pytest.raises(waves.WaveformError, match="no 'vref ='"):
+        waves.printed(log, "vref")
