@@ -21,6 +21,9 @@ SCHEMATIC_ONLY = {"bufstab"}
 NETLIST = {"model": "model from block runs on the extracted core", "seqsim": "logic on the model",
            "flow": "logic, routed"}
 
+# Benches that no analog corner bears on, and what they run at instead
+NO_CORNERS = {"seqsim": "Icarus and Verilator", "flow": "slow and fast Liberty corners"}
+
 # Datasheet lines: parameter, conditions, rows
 CHARACTERISTICS = [
     ("Falling trip", "walk at 0.03 V/ms through the trip", ["trip_fall"]),
@@ -84,6 +87,8 @@ def worst(row, entries):
 
 
 def run_text(bench, where, netlist, corners):
+    if bench in NO_CORNERS:
+        return f"{bench}, {NO_CORNERS[bench]}, {netlist}"
     corner, _, rest = where.partition(" ")
     if "sigma" in where or "mean" in where:
         return f"{bench}, {where}, {netlist}"
@@ -160,10 +165,14 @@ def characteristics(values_path):
         high = max(entry[1] for entry in entries)
         typ = typical(entries) if len(names) == 1 else None
         bench = by_name[names[0]]["figure"].split(".")[0]
-        where = sorted({entry[0].split(" ")[0] for entry in entries})
+        where = sorted({entry[0].split(" ")[0].rstrip(",") for entry in entries})
         netlist = entries[0][2]
-        count = f"{len(entries)} runs" if len(entries) > 1 else "1 run"
-        run = f"{bench}, {count} ({', '.join(where)}), {netlist}"
+        if bench in NO_CORNERS:
+            run = f"{bench}, {NO_CORNERS[bench]}, {netlist}"
+        elif len(entries) == 1:
+            run = f"{bench}, {entries[0][0]}, {netlist}"
+        else:
+            run = f"{bench}, {len(entries)} runs ({', '.join(where)}), {netlist}"
         cells = [f"{low:.4g}", f"{typ:.4g}" if typ is not None else "", f"{high:.4g}"]
         if len(entries) == 1:
             cells = ["", f"{low:.4g}", ""]
