@@ -2,7 +2,8 @@
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
-* the averaging window, 3 to 4 ms, is written out in the measures below
+* The averaging window, 3 to 4 ms, is written out in the measures below. released says
+* whether the flag was released there, that is whether the current is the rest current.
 .param t_end=4m
 
 vsupply supply 0 pwl(0 0 100u {vdd} {t_end} {vdd})
@@ -28,11 +29,10 @@ save v(vdd) v(reset_n) i(vsupply)
 run
 meas tran supply_avg avg i(vsupply) from=3m to=4m
 meas tran flag_end find v(reset_n) at=4m
-if flag_end > 0.9
-  let idd_na = -supply_avg * 1e9
-  echo "idd_na = $&idd_na"
-else
-  echo "error: reset_n is not released, so the detector is not at rest"
-end
+meas tran vdd_end find v(vdd) at=4m
+let idd_na = -supply_avg * 1e9
+let released = flag_end gt 0.5 * vdd_end
+echo "idd_na = $&idd_na"
+echo "released = $&released"
 .endc
 .end

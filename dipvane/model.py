@@ -138,16 +138,6 @@ def timer(time, vdd, cmp_out, reset_n, vmem, steps):
     }
 
 
-def falling_trip(time, vdd, reset_n):
-    """Supply at the flag's first assertion after its power-up release."""
-    _, _, t_release = ramp.power_up(time, vdd, reset_n)
-    edges = [edge for edge in waves.cross(time, reset_n, 0.5 * vdd, start=t_release, rising=False)
-             if edge[0] > t_release]
-    if not edges:
-        raise waves.WaveformError("reset_n never asserts after its first release")
-    return waves.at(time, vdd, edges[0][0])
-
-
 # Decks
 
 
@@ -399,7 +389,7 @@ def main():
         # the transistors' falling walk, stopped at the end of the slow window
         run_ngspice(with_cells(ramp_deck, header, netlist, stop=ramp_params["t_2"]), folder, "walk")
         data = waves.read(os.path.join(folder, "ramp.txt"), ["vdd", "reset_n"])
-        fall_transistors = falling_trip(data["time"], data["vdd"], data["reset_n"])
+        _, fall_transistors = ramp.falling_trip(data["time"], data["vdd"], data["reset_n"])
     except (ModelError, waves.WaveformError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

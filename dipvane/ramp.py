@@ -47,6 +47,16 @@ def power_up(time, vdd, reset_n):
     return t_valid, t_settle, edges[0][0]
 
 
+def falling_trip(time, vdd, reset_n):
+    """Time and supply of the flag's first assertion after its power-up release."""
+    _, _, t_release = power_up(time, vdd, reset_n)
+    edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_release, rising=False)
+    edges = [edge for edge in edges if edge[0] > t_release]
+    if not edges:
+        raise waves.WaveformError("reset_n never asserts after its first release")
+    return edges[0][0], waves.at(time, vdd, edges[0][0])
+
+
 def measure_waves(time, vdd, reset_n, cmp_out):
     flag_high = waves.logic(reset_n, vdd)
     cmp_high = waves.logic(cmp_out, vdd)
@@ -55,12 +65,7 @@ def measure_waves(time, vdd, reset_n, cmp_out):
     release_v = waves.at(time, vdd, t_release)
 
     # Falling trip on the walk down
-    edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_release, rising=False)
-    edges = [edge for edge in edges if edge[0] > t_release]
-    if not edges:
-        raise waves.WaveformError("reset_n never asserts after its first release")
-    t_fall = edges[0][0]
-    fall_v = waves.at(time, vdd, t_fall)
+    t_fall, fall_v = falling_trip(time, vdd, reset_n)
 
     # Rising trip at the comparator, after the bottom of the walk
     after = time >= t_fall

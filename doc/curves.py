@@ -356,7 +356,7 @@ def supply_current(root):
     axes.set_xlabel("supply (V), settled after a 100 us power-up")
     axes.set_ylabel("supply current (nA)")
     axes.set_ylim(bottom=0)
-    finish(figure, axes, f"Supply current, test mode off, supply deck, tt, ss_cold and ff_hot, {label}",
+    finish(figure, axes, f"Supply current, test mode off, idle bench, tt, ss_cold and ff_hot, {label}",
            "curve_supply_current.png", loc="lower right")
 
 

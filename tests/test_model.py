@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dipvane import model
+from dipvane import model, ramp
 from tests import detector
 
 
@@ -148,13 +148,13 @@ def test_falling_trip(trip):
     time, vdd = detector.ramp_supply()
     cmp_out = detector.comparator(vdd, fall=trip, rise=trip + 0.04)
     reset_n = detector.driver(time, vdd, cmp_out)
-    assert model.falling_trip(time, vdd, reset_n) == pytest.approx(trip, abs=2e-3)
+    assert ramp.falling_trip(time, vdd, reset_n)[1] == pytest.approx(trip, abs=2e-3)
 
 
 def test_falling_trip_without_assertion_fails():
     time, vdd = detector.ramp_supply()
     with pytest.raises(Exception, match="never asserts"):
-        model.falling_trip(time, vdd, np.where(time > 500e-6, vdd, 0.0))
+        ramp.falling_trip(time, vdd, np.where(time > 500e-6, vdd, 0.0))
 
 
 # deck reading

@@ -1,38 +1,0 @@
-* Dipvane supply current: settled at {vdd} with test mode off, flag released or not
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
-.include ../../ip/dipvane.spice
-
-* Same circuit and averaging window as the idle bench, without its check that the flag is
-* released, so that the sweep can run below the rising trip.
-.param t_end=4m
-
-vsupply supply 0 pwl(0 0 100u {vdd} {t_end} {vdd})
-rsupply supply vdd 1
-
-* test inputs held low through 1 kohm
-vlow low 0 0
-rtest_en low test_en 1k
-rtest_sel low test_sel 1k
-rtrip_test low trip_test 1k
-rtest_rst_n low test_rst_n 1k
-
-xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest dipvane
-creset reset_n 0 50f
-catest atest 0 50p
-ratest atest 0 1meg
-
-.option method=gear
-.tran 1u {t_end} uic
-.control
-set num_threads=1
-save v(vdd) v(reset_n) i(vsupply)
-run
-meas tran supply_avg avg i(vsupply) from=3m to=4m
-meas tran flag_end find v(reset_n) at=4m
-meas tran vdd_end find v(vdd) at=4m
-let idd_na = -supply_avg * 1e9
-let released = flag_end gt 0.5 * vdd_end
-echo "idd_na = $&idd_na"
-echo "released = $&released"
-.endc
-.end

@@ -89,7 +89,7 @@ The falling trip sits 1.45 to 1.55 V over the corners and temperatures on a slow
 
 ## Typical curves
 
-The curves come from `make curves` on commit 0ab5575 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
+The curves come from `make curves` on commit 0ab5575 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The supply-current sweep was run again with the idle bench itself once it reported the flag's state, in place of a copy of that deck, and gave the same figures. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
 
 ![Trips against temperature](curve_trip_temp.png)
 
