@@ -1,25 +1,39 @@
-* Dipvane ramp: power-up in 100 us, then a slow walk down to 1.1 V and up to 1.95 V
+* Dipvane ramp: power-up in 100 us, settled searches for the static trips, rests at 1.2 and 1.1 V
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
-* The walk is 0.3 V/ms, slowed to 0.03 V/ms through the trip windows, because the comparator's
-* hysteretic load flips slowly close to its threshold and a fast walk reads its delay as trip error.
-* The holds at 1.2 and 1.1 V outlast the longest t_ready.
-.param fast=0.3e3 slow=0.03e3 hold=1.7m
-.param fall_hi=1.62 fall_lo=1.38 rise_lo=1.42 rise_hi=1.68
-.param t_walk=2.6m
-.param t_1={t_walk+(vdd-fall_hi)/fast}
-.param t_2={t_1+(fall_hi-fall_lo)/slow}
-.param t_3={t_2+(fall_lo-1.2)/fast}
-.param t_4={t_3+hold+0.1/fast}
-.param t_5={t_4+hold+(rise_lo-1.1)/fast}
-.param t_6={t_5+(rise_hi-rise_lo)/slow}
-.param t_top={t_6+(1.95-rise_hi)/fast}
-.param t_end={t_top+2.5m}
+* The comparator flips only once its overdrive, integrated over time, reaches its regeneration
+* charge, so a trip read on a moving supply lies past the static one. Each trial of the
+* searches sets a level through a 30 us filter and holds it. A level that has not flipped the
+* comparator within its hold lies at most about 0.5 mV (fall) and 0.7 mV (rise) short of the
+* static trip at vdd, and ten halvings of a 400 mV window leave 0.4 mV.
+* pace stretches the filter and every hold, so pace=10 approaches each level ten times slower.
+.param pace=1
+.param tau={30u*pace} hold_fall={1m*pace} hold_rise={1.5m*pace}
+.param t_release=2.6m rest=1.7m release_hold=2.5m top_hold=0.5m rearm_wait=3m
+.param fall_lo=1.30 fall_hi=1.70 rise_lo=1.34 rise_hi=1.74 halvings=10
 
-vsupply supply 0 pwl(0 0 100u {vdd} {t_walk} {vdd} {t_1} {fall_hi} {t_2} {fall_lo}
-+ {t_3} 1.2 {t_3+hold} 1.2 {t_4} 1.1 {t_4+hold} 1.1 {t_5} {rise_lo} {t_6} {rise_hi}
-+ {t_top} 1.95 {t_end} 1.95)
+.csparam tau_c={tau}
+.csparam hold_fall_c={hold_fall}
+.csparam hold_rise_c={hold_rise}
+.csparam t_release_c={t_release}
+.csparam rest_c={rest}
+.csparam release_hold_c={release_hold}
+.csparam top_hold_c={top_hold}
+.csparam rearm_wait_c={rearm_wait}
+.csparam fall_lo_c={fall_lo}
+.csparam fall_hi_c={fall_hi}
+.csparam rise_lo_c={rise_lo}
+.csparam rise_hi_c={rise_hi}
+.csparam halvings_c={halvings}
+.csparam base_c={vdd}
+
+* supply: power-up, then the level that the control block sets through the filter
+vpower power 0 pwl(0 0 100u {vdd})
+vlevel level 0 0
+rlevel level level_f {tau/1n}
+clevel level_f 0 1n
+bsupply supply 0 v=v(power)+v(level_f)
 rsupply supply vdd 1
 
 * test inputs held low through 1 kohm
@@ -34,12 +48,114 @@ creset reset_n 0 50f
 catest atest 0 50p
 ratest atest 0 1meg
 
+* The step is held to 2 us because a comparator flip at the end of a long step during a hold at
+* ff, 70 C sent vtap and vref to about -0.7 V in one step, a false state that ngspice kept.
 .option method=gear
-.tran 1u {t_end} uic
+.tran 1u {0.3*pace} 0 2u uic
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(xdut.cmp_out)
+set numdgt=10
+echo trials > trials.txt
+
+* power-up and release
+stop when time = $&t_release_c
 run
+
+* falling trip: each trial approaches from above with the flag released
+let lo = fall_lo_c
+let hi = fall_hi_c
+let count = 0
+while count < halvings_c
+  let target = (lo + hi) / 2
+  let t_start = time[length(time) - 1]
+  let t_stop = t_start + hold_fall_c
+  alter vlevel dc = $&target - $&base_c
+  delete all
+  stop when time = $&t_stop
+  stop when v(reset_n) < 0.4
+  resume
+  let t_end = time[length(time) - 1]
+  echo trial fall >> trials.txt
+  print t_start t_end target >> trials.txt
+  if v(reset_n)[length(time) - 1] < 0.4
+    let lo = target
+    alter vlevel dc = 0
+    let t_stop = t_end + rearm_wait_c
+    delete all
+    stop when time = $&t_stop
+    stop when v(reset_n) > 1.35
+    resume
+    let t_stop = time[length(time) - 1] + 50u
+    delete all
+    stop when time = $&t_stop
+    resume
+  else
+    let hi = target
+  end
+  let count = count + 1
+end
+
+* rests below the trip, each longer than the longest t_ready
+alter vlevel dc = 1.2 - $&base_c
+let t_stop = time[length(time) - 1] + rest_c
+delete all
+stop when time = $&t_stop
+resume
+alter vlevel dc = 1.1 - $&base_c
+let t_stop = t_stop + rest_c
+delete all
+stop when time = $&t_stop
+resume
+
+* rising trip: each trial approaches from below with the comparator low
+let lo = rise_lo_c
+let hi = rise_hi_c
+let count = 0
+while count < halvings_c
+  let target = (lo + hi) / 2
+  let t_start = time[length(time) - 1]
+  let t_stop = t_start + hold_rise_c
+  alter vlevel dc = $&target - $&base_c
+  delete all
+  stop when time = $&t_stop
+  stop when v(xdut.cmp_out) > 1.0
+  resume
+  let t_end = time[length(time) - 1]
+  echo trial rise >> trials.txt
+  print t_start t_end target >> trials.txt
+  if v(xdut.cmp_out)[length(time) - 1] > 1.0
+    let hi = target
+    alter vlevel dc = $&fall_lo_c - $&base_c
+    let t_stop = t_end + rearm_wait_c
+    delete all
+    stop when time = $&t_stop
+    stop when v(xdut.cmp_out) < 0.4
+    resume
+    let t_stop = time[length(time) - 1] + 50u
+    delete all
+    stop when time = $&t_stop
+    resume
+  else
+    let lo = target
+  end
+  let count = count + 1
+end
+
+* release at the nominal supply, then the top of the range
+* The timer's trigger runs from vmem, so a release at 1.95 V takes about 8% longer than the
+* power-up t_ready that the flag checks hold it to.
+alter vlevel dc = 0
+let t_stop = time[length(time) - 1] + release_hold_c
+delete all
+stop when time = $&t_stop
+resume
+alter vlevel dc = 1.95 - $&base_c
+let t_stop = t_stop + top_hold_c
+delete all
+stop when time = $&t_stop
+resume
+
 let vdd = v(vdd)
 let reset_n = v(reset_n)
 let cmp_out = v(xdut.cmp_out)

@@ -1,5 +1,5 @@
-"""Model bench: block runs for the model's parameters, the model on the ramp and step profiles,
-and the transistor detector's falling walk.
+"""Model bench: block runs for the model's parameters, the model's static trips and its step
+response, and the transistor detector's static falling trip from the ramp deck.
 
 Runs as a sign-off command bench. The block decks in benches/model/ and the ramp deck are
 rewritten to include the run's header and cell netlist, so the drawn cells are simulated from
@@ -22,7 +22,7 @@ BLOCK_DECKS = os.path.join(ROOT, "benches", "model")
 IP = os.path.join(ROOT, "ip")
 TOP = "dipvane.spice"
 
-# Walk rates of the comparator deck (V/s at the sensed rail), the ramp bench's slow rate and ten times it
+# Walk rates of the comparator deck (V/s at the sensed rail)
 SLOW_RATE = 30.0
 FAST_RATE = 300.0
 
@@ -31,6 +31,12 @@ BIAS_SHARE = 0.95
 
 # Settling windows before the reference readings, s
 READ_WINDOW = 50e-6
+
+# The model's static trips: walks at STATIC_RATE (V/s) through STATIC_WINDOW either side of the
+# supply where its static switching points lie, which puts its regeneration lag under 1 mV
+STATIC_RATE = 0.3
+STATIC_WINDOW = 15e-3
+WALK_RATE = 0.3e3
 
 
 class ModelError(Exception):
@@ -138,6 +144,69 @@ def timer(time, vdd, cmp_out, reset_n, vmem, steps):
     }
 
 
+# The model's static trips
+
+
+def static_points(params):
+    """Supplies at which the model's static falling and rising switching points lie."""
+    def supply(offset):
+        # R_NORMAL v = VREF + VREF_LINE (v - V_LINE) + offset
+        return ((params["VREF"] - params["VREF_LINE"] * params["V_LINE"] + offset)
+                / (params["R_NORMAL"] - params["VREF_LINE"]))
+    return supply(params["V_FALL_IN"]), supply(params["V_RISE_IN"])
+
+
+def static_profile(fall, rise):
+    """Power-up, slow walks through the windows about fall and rise, rests at 1.2 and 1.1 V
+    between them, and a release at 1.8 V. Returns the breakpoints and the two windows."""
+    points = [(0.0, 0.0), (100e-6, 1.8), (2.6e-3, 1.8)]
+
+    def walk(level, rate):
+        t, v = points[-1]
+        points.append((t + abs(level - v) / rate, level))
+
+    def hold(duration):
+        t, v = points[-1]
+        points.append((t + duration, v))
+
+    fall_window = (fall - STATIC_WINDOW, fall + STATIC_WINDOW)
+    rise_window = (rise - STATIC_WINDOW, rise + STATIC_WINDOW)
+    walk(fall_window[1], WALK_RATE)
+    walk(fall_window[0], STATIC_RATE)
+    walk(1.2, WALK_RATE)
+    hold(1.7e-3)
+    walk(1.1, WALK_RATE)
+    hold(1.7e-3)
+    walk(rise_window[0], WALK_RATE)
+    walk(rise_window[1], STATIC_RATE)
+    walk(1.8, WALK_RATE)
+    hold(2.5e-3)
+    return points, fall_window, rise_window
+
+
+def static_figures(time, vdd, reset_n, cmp_out, fall_window, rise_window):
+    """Static trips and flag errors of the model on its static profile."""
+    t_fall, fall_v = ramp.falling_trip(time, vdd, reset_n)
+    after = time >= t_fall
+    t_bottom = time[after][np.argmin(vdd[after])]
+    rise_v = ramp.rising_trip(time, vdd, cmp_out, t_bottom)
+    for name, value, (low, high) in (("falling", fall_v, fall_window), ("rising", rise_v, rise_window)):
+        if not low <= value <= high:
+            raise ModelError(f"the model's {name} trip {value:.4f} V lies outside its slow walk "
+                             f"from {low:.4f} to {high:.4f} V")
+    _, low_errors, follow_errors = ramp.flag_errors(time, vdd, reset_n, cmp_out, fall_v)
+    return {"fall_v": fall_v, "rise_v": rise_v, "hyst_mv": (rise_v - fall_v) * 1e3,
+            "errors": low_errors + follow_errors}
+
+
+def run_static(folder, params, every=400, tick=250e-9):
+    """The model on its static profile, with the parameters already written to folder."""
+    profile, fall_window, rise_window = static_profile(*static_points(params))
+    data = run_model(folder, profile, "static", every=every, tick=tick)
+    return static_figures(data["time"], data["vdd"], data["reset_n"], data["cmp_out"],
+                          fall_window, rise_window)
+
+
 # Decks
 
 
@@ -230,9 +299,9 @@ def upper_levels(leaves, name=TOP, seen=None):
     return "\n".join(part for part in parts if part)
 
 
-def with_cells(deck_text, header, netlist, params=None, stop=None):
+def with_cells(deck_text, header, netlist, params=None):
     """The deck with the run's header, netlist and upper levels in place of its .lib and .include
-    lines, new values for some of its .param names, and optionally a new .tran stop time."""
+    lines, and new values for some of its .param names."""
     with open(netlist) as handle:
         leaves = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
     lines = deck_text.splitlines()
@@ -252,10 +321,6 @@ def with_cells(deck_text, header, netlist, params=None, stop=None):
                 out += [f".include {header}", f".include {netlist}", upper_levels(leaves)]
                 placed = True
             continue
-        if stop is not None and lowered.startswith(".tran"):
-            fields = line.split()
-            fields[2] = repr(stop)
-            line = " ".join(fields)
         out.append(line)
     if not placed:
         raise ModelError("the deck has no .lib or .include line to replace")
@@ -377,19 +442,15 @@ def main():
         params = block_params(header, netlist, folder, vdd)
         write_params(params, folder, corner)
 
-        # the model on the ramp and step profiles
-        ramp_deck = deck_text("benches", "ramp.sp")
-        ramp_profile, ramp_params = supply_profile(ramp_deck, vdd)
-        data = run_model(folder, ramp_profile, "ramp")
-        model_ramp = dict(ramp.measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"]))
+        # the model's static trips and its step response
+        model_static = run_static(folder, params)
         step_profile, _ = supply_profile(deck_text("benches", "step.sp"), vdd)
         data = run_model(folder, step_profile, "step", every=1)
         model_step = dict(step.measure_waves(data["time"], data["vdd"], data["reset_n"]))
 
-        # the transistors' falling walk, stopped at the end of the slow window
-        run_ngspice(with_cells(ramp_deck, header, netlist, stop=ramp_params["t_2"]), folder, "walk")
-        data = waves.read(os.path.join(folder, "ramp.txt"), ["vdd", "reset_n"])
-        _, fall_transistors = ramp.falling_trip(data["time"], data["vdd"], data["reset_n"])
+        # the transistors' static falling trip, from the ramp deck's searches
+        run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist), folder, "ramp")
+        fall_transistors = dict(ramp.measure(os.path.join(folder, "ramp.txt")))["fall_v"]
     except (ModelError, waves.WaveformError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -397,12 +458,12 @@ def main():
     for name in sorted(params):
         print(f"param_{name.lower()} = {params[name]:.6g}")
     print(f"fall_transistors_v = {fall_transistors:.6g}")
-    print(f"fall_v = {model_ramp['fall_v']:.6g}")
-    print(f"rise_v = {model_ramp['rise_v']:.6g}")
-    print(f"hyst_mv = {model_ramp['hyst_mv']:.6g}")
-    print(f"errors = {model_ramp['errors']:.6g}")
+    print(f"fall_v = {model_static['fall_v']:.6g}")
+    print(f"rise_v = {model_static['rise_v']:.6g}")
+    print(f"hyst_mv = {model_static['hyst_mv']:.6g}")
+    print(f"errors = {model_static['errors']:.6g}")
     print(f"assert_us = {model_step['assert_us']:.6g}")
-    print(f"trip_err_mv = {abs(model_ramp['fall_v'] - fall_transistors) * 1e3:.6g}")
+    print(f"trip_err_mv = {abs(model_static['fall_v'] - fall_transistors) * 1e3:.6g}")
     return 0
 
 

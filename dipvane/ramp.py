@@ -1,4 +1,6 @@
-"""Trips, start-up and flag errors of the ramp bench."""
+"""Static trips, start-up and flag errors of the ramp bench."""
+
+import os
 
 import numpy as np
 
@@ -14,8 +16,14 @@ ASSERT_ALLOW = 10e-6
 # A release may trail the comparator by the run's own power-up t_ready plus this
 RELEASE_ALLOW = 50e-6
 
-# The walk is judged below the falling trip less this, so the edge sample itself is no error
-TRIP_GUARD = 1e-3
+# Near the falling trip the comparator takes its regeneration time to flip. A flag that was high
+# when the supply fell past the trip may stay high for LOW_ALLOW once the supply is LOW_MARGIN
+# below it, and for any time closer than that. A flag that rises below that level is an error.
+LOW_MARGIN = 20e-3
+LOW_ALLOW = 100e-6
+
+# A trial that held its level must have settled within this of its target
+SETTLE_TOLERANCE = 0.5e-3
 
 
 def runs(time, flags):
@@ -48,7 +56,7 @@ def power_up(time, vdd, reset_n):
 
 
 def falling_trip(time, vdd, reset_n):
-    """Time and supply of the flag's first assertion after its power-up release."""
+    """Time and supply of the flag's first assertion after its power-up release, on a walk."""
     _, _, t_release = power_up(time, vdd, reset_n)
     edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_release, rising=False)
     edges = [edge for edge in edges if edge[0] > t_release]
@@ -57,23 +65,107 @@ def falling_trip(time, vdd, reset_n):
     return edges[0][0], waves.at(time, vdd, edges[0][0])
 
 
-def measure_waves(time, vdd, reset_n, cmp_out):
+TRIAL_FIELDS = ("t_start", "t_end", "target")
+
+
+def read_trials(path):
+    """Trials of the searches, as (kind, start, end, target), from the deck's trials.txt.
+
+    The deck writes a 'trials' line, then for each trial a line 'trial fall' or 'trial rise'
+    followed by 't_start = ...', 't_end = ...' and 'target = ...' (ngspice's print).
+    """
+    if not os.path.exists(path):
+        raise waves.WaveformError(f"{path}: trial list is missing")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
+    if not lines or lines[0] != "trials":
+        raise waves.WaveformError(f"{path}: no 'trials' header")
+    body = lines[1:]
+    if len(body) % 4:
+        raise waves.WaveformError(f"{path}: {len(body)} lines do not make whole trials")
+    trials = []
+    for first in range(0, len(body), 4):
+        number = first + 2
+        heading = body[first].split()
+        if len(heading) != 2 or heading[0] != "trial" or heading[1] not in ("fall", "rise"):
+            raise waves.WaveformError(f"{path}:{number}: not a trial heading: '{body[first]}'")
+        values = []
+        for offset, name in enumerate(TRIAL_FIELDS, start=1):
+            fields = body[first + offset].split()
+            if len(fields) != 3 or fields[0] != name or fields[1] != "=":
+                raise waves.WaveformError(f"{path}:{number + offset}: expected '{name} = value', "
+                                          f"got '{body[first + offset]}'")
+            try:
+                values.append(float(fields[2]))
+            except ValueError:
+                raise waves.WaveformError(f"{path}:{number + offset}: '{fields[2]}' is not a number") from None
+        start, end, target = values
+        if not start < end:
+            raise waves.WaveformError(f"{path}:{number}: the trial ends before it starts")
+        trials.append((heading[1], start, end, target))
+    return trials
+
+
+def static_trip(time, vdd, signal, trials, kind):
+    """Static trip from the trials of one search, with the levels that bracket it.
+
+    Each trial starts with signal on the far side of the trip (high for a fall, low for a rise)
+    and moves the supply to its target. A trial flips when signal crosses half the supply before
+    it ends. The trip lies between the highest target that flipped and the lowest that held
+    (the other way round for a rise), and every flipped target must lie beyond every held one.
+    """
+    falling = kind == "fall"
+    chosen = [trial for trial in trials if trial[0] == kind]
+    if not chosen:
+        raise waves.WaveformError(f"no {kind} trials")
+    flipped, held = [], []
+    for _, start, end, target in chosen:
+        armed = waves.at(time, signal, start) > 0.5 * waves.at(time, vdd, start)
+        if armed != falling:
+            raise waves.WaveformError(f"{kind} trial at {start * 1e3:.4f} ms does not start "
+                                      f"{'high' if falling else 'low'}")
+        # The deck stops a trial on the sample where it flips, so its end belongs to it
+        window = (time > start) & (time < end)
+        high = np.append(waves.logic(signal[window], vdd[window]),
+                         waves.at(time, signal, end) > 0.5 * waves.at(time, vdd, end))
+        if np.any(~high if falling else high):
+            flipped.append(target)
+        else:
+            settled = waves.at(time, vdd, end)
+            if abs(settled - target) > SETTLE_TOLERANCE:
+                raise waves.WaveformError(f"{kind} trial at {start * 1e3:.4f} ms ends at "
+                                          f"{settled:.4f} V, not at its {target:.4f} V")
+            held.append(target)
+    if not flipped or not held:
+        raise waves.WaveformError(f"the {kind} trials do not bracket a trip "
+                                  f"({len(flipped)} flipped, {len(held)} held)")
+    if falling:
+        inner, outer = max(flipped), min(held)
+    else:
+        inner, outer = min(flipped), max(held)
+    if (outer <= inner) if falling else (outer >= inner):
+        raise waves.WaveformError(f"the {kind} trials disagree: {inner:.5f} V flipped "
+                                  f"and {outer:.5f} V held")
+    return 0.5 * (inner + outer), inner, outer
+
+
+def rising_trip(time, vdd, cmp_out, t_from):
+    """Supply at the comparator's first rise after t_from, on a walk."""
+    edges = waves.cross(time, cmp_out, 0.5 * vdd, start=t_from, rising=True)
+    if not edges:
+        raise waves.WaveformError(f"cmp_out never rises after {t_from * 1e3:.3f} ms")
+    return waves.at(time, vdd, edges[0][0])
+
+
+def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
+    """Power-up t_ready, and the runs where the flag fails to follow the comparator or the supply.
+
+    Returns (t_ready, low_errors, follow_errors).
+    """
     flag_high = waves.logic(reset_n, vdd)
     cmp_high = waves.logic(cmp_out, vdd)
     valid = vdd >= SUPPLY_MIN
-    t_valid, t_settle, t_release = power_up(time, vdd, reset_n)
-    release_v = waves.at(time, vdd, t_release)
-
-    # Falling trip on the walk down
-    t_fall, fall_v = falling_trip(time, vdd, reset_n)
-
-    # Rising trip at the comparator, after the bottom of the walk
-    after = time >= t_fall
-    t_bottom = time[after][np.argmin(vdd[after])]
-    edges = waves.cross(time, cmp_out, 0.5 * vdd, start=t_bottom, rising=True)
-    if not edges:
-        raise waves.WaveformError("cmp_out never rises after the bottom of the walk")
-    rise_v = waves.at(time, vdd, edges[0][0])
+    t_valid, _, t_release = power_up(time, vdd, reset_n)
 
     # Power-up t_ready, from the comparator's last rise before the release
     before = [edge[0] for edge in waves.cross(time, cmp_out, 0.5 * vdd, rising=True)
@@ -81,8 +173,14 @@ def measure_waves(time, vdd, reset_n, cmp_out):
     t_cmp = max(before) if before else t_valid
     t_ready = max(t_release - max(t_cmp, t_valid), 0.0)
 
-    # Flag high below the falling trip
-    low_errors = len(runs(time, valid & flag_high & (vdd < fall_v - TRIP_GUARD)))
+    # Flag high well below the falling trip, either rising there or staying past the allowance
+    low = valid & (vdd < fall_v - LOW_MARGIN)
+    low_errors = 0
+    for start, end in runs(time, low & flag_high):
+        first = int(np.searchsorted(time, start))
+        rose_there = first > 0 and low[first - 1] and not flag_high[first - 1]
+        if rose_there or end - start > LOW_ALLOW:
+            low_errors += 1
 
     # Flag high while the comparator reports a low supply
     follow_errors = sum(1 for start, end in runs(time, valid & flag_high & ~cmp_high)
@@ -98,7 +196,19 @@ def measure_waves(time, vdd, reset_n, cmp_out):
         if np.all(cmp_high[window]) and np.all(valid[window]):
             if not waves.at(time, reset_n, t_check) > 0.5 * waves.at(time, vdd, t_check):
                 follow_errors += 1
+    return t_ready, low_errors, follow_errors
 
+
+def measure_waves(time, vdd, reset_n, cmp_out, trials):
+    _, t_settle, t_release = power_up(time, vdd, reset_n)
+    release_v = waves.at(time, vdd, t_release)
+
+    # Static trips from the searches, the falling one on the flag and the rising one on the
+    # comparator, because the flag releases t_ready later by design
+    fall_v, fall_flipped, fall_held = static_trip(time, vdd, reset_n, trials, "fall")
+    rise_v, rise_flipped, rise_held = static_trip(time, vdd, cmp_out, trials, "rise")
+
+    t_ready, low_errors, follow_errors = flag_errors(time, vdd, reset_n, cmp_out, fall_v)
     return [
         ("release_v", release_v),
         ("release_ms", (t_release - t_settle) * 1e3),
@@ -106,6 +216,8 @@ def measure_waves(time, vdd, reset_n, cmp_out):
         ("fall_v", fall_v),
         ("rise_v", rise_v),
         ("hyst_mv", (rise_v - fall_v) * 1e3),
+        ("fall_bracket_mv", (fall_held - fall_flipped) * 1e3),
+        ("rise_bracket_mv", (rise_flipped - rise_held) * 1e3),
         ("t_ready_us", t_ready * 1e6),
         ("low_errors", low_errors),
         ("follow_errors", follow_errors),
@@ -115,7 +227,8 @@ def measure_waves(time, vdd, reset_n, cmp_out):
 
 def measure(path):
     data = waves.read(path, ["vdd", "reset_n", "cmp_out"])
-    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"])
+    trials = read_trials(os.path.join(os.path.dirname(path), "trials.txt"))
+    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"], trials)
 
 
 if __name__ == "__main__":

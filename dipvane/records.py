@@ -170,11 +170,8 @@ def run_corner(params_path, folder):
     profile, dips = brownout()
     data = model.run_model(folder, profile, "brownout", every=1000, tick=TICK)
 
-    # the model's own trips on the ramp profile, from the same parameters
-    ramp_profile, _ = model.supply_profile(model.deck_text("benches", "ramp.sp"), 1.8)
-    ramp_data = model.run_model(folder, ramp_profile, "ramp", every=20, tick=TICK)
-    trips = dict(ramp.measure_waves(ramp_data["time"], ramp_data["vdd"], ramp_data["reset_n"],
-                                    ramp_data["cmp_out"]))
+    # the model's own static trips, from the same parameters
+    trips = model.run_static(folder, params, every=100, tick=TICK)
     cycles = brownout_figures(data["time"], data["vdd"], data["reset_n"], dips,
                               trips["fall_v"], trips["rise_v"])
     return up, down, cycles, trips

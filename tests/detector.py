@@ -12,18 +12,6 @@ def supply(points, step=STEP):
     return time, np.interp(time, times, volts)
 
 
-def ramp_supply(bottom=1.1, rate=0.3e3, hold=1.7e-3):
-    """The ramp bench's walk: up in 100 us, hold, down with holds at 1.2 V and the bottom, up to 1.95 V."""
-    points = [(0.0, 0.0), (100e-6, 1.8), (2.6e-3, 1.8)]
-    t = points[-1][0] + (1.8 - 1.2) / rate
-    points += [(t, 1.2), (t + hold, 1.2)]
-    t += hold + (1.2 - bottom) / rate
-    points += [(t, bottom), (t + hold, bottom)]
-    t += hold + (1.95 - bottom) / rate
-    points += [(t, 1.95), (t + 2.5e-3, 1.95)]
-    return supply(points)
-
-
 def comparator(vdd, fall=1.50, rise=1.54, floor=0.0):
     """cmp_out of a hysteretic comparator; below floor it loses headroom and reads high."""
     high = False
@@ -65,3 +53,99 @@ def write(path, columns):
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns.values()):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+class Detector:
+    """Comparator with a regeneration charge (V s at vdd) and a flag driver, stepped in time."""
+
+    def __init__(self, fall=1.50, rise=1.54, charge=0.0, t_ready=400e-6, t_assert=2e-6, floor=0.0):
+        self.fall, self.rise, self.charge_needed = fall, rise, charge
+        self.t_ready, self.t_assert, self.floor = t_ready, t_assert, floor
+        self.high = False
+        self.flag = False
+        self.charge = 0.0
+        self.high_for = 0.0
+        self.low_for = 0.0
+
+    def step(self, level, dt):
+        past = self.fall - level if self.high else level - self.rise
+        self.charge = self.charge + past * dt if past > 0 else 0.0
+        if past > 0 and self.charge >= self.charge_needed:
+            self.high = not self.high
+            self.charge = 0.0
+        reads_high = self.high or 0.6 < level < self.floor
+        self.high_for = self.high_for + dt if reads_high else 0.0
+        self.low_for = 0.0 if reads_high else self.low_for + dt
+        if not self.flag and self.high_for >= self.t_ready:
+            self.flag = True
+        elif self.flag and self.low_for >= self.t_assert:
+            self.flag = False
+        return (level if reads_high else 0.0), (level if self.flag else 0.0)
+
+
+def search(step=2e-6, tau=30e-6, hold_fall=1e-3, hold_rise=1.5e-3, halvings=10, **detector):
+    """The ramp deck's searches run on a Detector: power-up, a settled search for the falling
+    trip on the flag, rests at 1.2 and 1.1 V, a search for the rising trip on the comparator,
+    then 2.5 ms at 1.8 V and 0.5 ms at 1.95 V. Returns time, vdd, cmp_out, reset_n and the trials."""
+    part = Detector(**detector)
+    rows = []
+    state = {"t": 0.0, "level": 0.0, "target": 1.8}
+
+    def advance(duration, until=None):
+        end = state["t"] + duration
+        while state["t"] < end - step / 2:
+            state["t"] += step
+            if state["t"] <= 100e-6:
+                state["level"] = 1.8 * state["t"] / 100e-6
+            else:
+                state["level"] += (state["target"] - state["level"]) * (1 - np.exp(-step / tau))
+            cmp_out, reset_n = part.step(state["level"], step)
+            rows.append((state["t"], state["level"], cmp_out, reset_n))
+            if until is not None and until(cmp_out, reset_n):
+                break
+
+    def move(target, duration, until=None):
+        state["target"] = target
+        advance(duration, until)
+
+    trials = []
+
+    def run_search(kind, low, high, hold, flipped, rearm_level, armed):
+        for _ in range(halvings):
+            target = 0.5 * (low + high)
+            start = state["t"]
+            move(target, hold, flipped)
+            trials.append((kind, start, state["t"], target))
+            if flipped(*rows[-1][2:]):
+                if kind == "fall":
+                    low = target
+                else:
+                    high = target
+                move(rearm_level, 3e-3, armed)
+                advance(50e-6)
+            elif kind == "fall":
+                high = target
+            else:
+                low = target
+
+    advance(2.6e-3)
+    run_search("fall", 1.30, 1.70, hold_fall, lambda cmp, flag: flag < 0.4, 1.8,
+               lambda cmp, flag: flag > 1.35)
+    move(1.2, 1.7e-3)
+    move(1.1, 1.7e-3)
+    run_search("rise", 1.34, 1.74, hold_rise, lambda cmp, flag: cmp > 1.0, 1.30,
+               lambda cmp, flag: cmp < 0.4)
+    move(1.8, 2.5e-3)
+    move(1.95, 0.5e-3)
+
+    time, vdd, cmp_out, reset_n = (np.array(column) for column in zip(*rows))
+    return time, vdd, cmp_out, reset_n, trials
+
+
+def write_trials(path, trials):
+    """trials.txt as the ramp deck writes it with ngspice's print."""
+    with open(path, "w") as handle:
+        handle.write("trials\n")
+        for kind, start, end, target in trials:
+            handle.write(f"trial {kind}\nt_start = {start:.10e}\nt_end = {end:.10e}\n"
+                         f"target = {target:.10e}\n")

@@ -48,19 +48,31 @@ def test_no_run_folder_fails():
     assert "SIGNOFF_DIR" in result.stderr
 
 
+def ramp_run(folder, with_trials=True):
+    time, vdd, cmp_out, reset_n, trials = detector.search()
+    detector.write(folder / "ramp.txt", {"time": time, "vdd": vdd, "reset_n": reset_n,
+                                         "cmp_out": cmp_out})
+    if with_trials:
+        detector.write_trials(folder / "trials.txt", trials)
+    return subprocess.run([sys.executable, "-m", "dipvane.ramp"], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+
+
 def test_good_file_prints_figures(tmp_path):
-    time, vdd = detector.ramp_supply()
-    cmp_out = detector.comparator(vdd)
-    reset_n = detector.driver(time, vdd, cmp_out)
-    detector.write(tmp_path / "ramp.txt", {"time": time, "vdd": vdd, "reset_n": reset_n,
-                                            "cmp_out": cmp_out})
-    result = subprocess.run([sys.executable, "-m", "dipvane.ramp"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True)
+    result = ramp_run(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(lines["fall_v"]) == pytest.approx(1.4994, abs=5e-4)
+    assert float(lines["fall_v"]) == pytest.approx(1.50, abs=3e-4)
+    assert float(lines["hyst_mv"]) == pytest.approx(40, abs=0.5)
     assert float(lines["errors"]) == 0
+
+
+def test_ramp_without_its_trials_fails(tmp_path):
+    result = ramp_run(tmp_path, with_trials=False)
+    assert result.returncode != 0
+    assert "trial list is missing" in result.stderr
+    assert "=" not in result.stdout
 
 
 def test_time_running_backwards_fails(tmp_path):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dipvane import model, ramp
+from dipvane import model
 from tests import detector
 
 
@@ -141,20 +141,50 @@ def test_timer_memory_that_does_not_relax_fails():
         model.timer(time, vdd, cmp_out, reset_n, np.full_like(vdd, 1.7), STEPS)
 
 
-# falling trip of the transistors' walk
+# the model's static trips
 
-@pytest.mark.parametrize("trip", [1.46, 1.53])
-def test_falling_trip(trip):
-    time, vdd = detector.ramp_supply()
-    cmp_out = detector.comparator(vdd, fall=trip, rise=trip + 0.04)
+PARAMS = {"VREF": 0.1223, "VREF_LINE": 1.2e-3, "V_LINE": 1.5, "R_NORMAL": 0.0804,
+          "V_FALL_IN": -1.3e-3, "V_RISE_IN": 1.5e-3}
+
+
+def test_static_points_solve_the_tap_against_the_reference():
+    fall, rise = model.static_points(PARAMS)
+    for supply, offset in ((fall, PARAMS["V_FALL_IN"]), (rise, PARAMS["V_RISE_IN"])):
+        vref = PARAMS["VREF"] + PARAMS["VREF_LINE"] * (supply - PARAMS["V_LINE"])
+        assert PARAMS["R_NORMAL"] * supply - vref == pytest.approx(offset, abs=1e-9)
+    # 2.8 mV of input hysteresis over a ratio of 0.0792 net of the reference's line
+    assert (rise - fall) * 1e3 == pytest.approx(2.8 / (0.0804 - 0.0012), rel=1e-6)
+
+
+def static_waves(fall, rise, trip_fall=None, trip_rise=None):
+    profile, fall_window, rise_window = model.static_profile(fall, rise)
+    time, vdd = detector.supply(profile, step=20e-6)
+    cmp_out = detector.comparator(vdd, fall=trip_fall or fall, rise=trip_rise or rise)
     reset_n = detector.driver(time, vdd, cmp_out)
-    assert ramp.falling_trip(time, vdd, reset_n)[1] == pytest.approx(trip, abs=2e-3)
+    return time, vdd, reset_n, cmp_out, fall_window, rise_window
 
 
-def test_falling_trip_without_assertion_fails():
-    time, vdd = detector.ramp_supply()
-    with pytest.raises(Exception, match="never asserts"):
-        ramp.falling_trip(time, vdd, np.where(time > 500e-6, vdd, 0.0))
+@pytest.mark.parametrize("fall, rise", [(1.46, 1.49), (1.55, 1.60)])
+def test_static_figures_on_the_slow_walks(fall, rise):
+    result = model.static_figures(*static_waves(fall, rise))
+    assert result["fall_v"] == pytest.approx(fall, abs=0.1e-3)
+    assert result["rise_v"] == pytest.approx(rise, abs=0.1e-3)
+    assert result["hyst_mv"] == pytest.approx((rise - fall) * 1e3, abs=0.2)
+    assert result["errors"] == 0
+
+
+def test_static_profile_walks_slowly_through_both_windows():
+    profile, fall_window, rise_window = model.static_profile(1.50, 1.54)
+    assert fall_window == pytest.approx((1.485, 1.515))
+    assert rise_window == pytest.approx((1.525, 1.555))
+    slow = [value for (t0, v0), (t1, v1) in zip(profile, profile[1:])
+            if 0 < abs(v1 - v0) / (t1 - t0) < 1.0 for value in (t1 - t0, v1 - v0)]
+    assert slow == pytest.approx([0.1, -0.03, 0.1, 0.03])
+
+
+def test_trip_outside_its_slow_window_fails():
+    with pytest.raises(model.ModelError, match="outside its slow walk"):
+        model.static_figures(*static_waves(1.50, 1.54, trip_fall=1.45))
 
 
 # deck reading
@@ -214,15 +244,15 @@ def cells(tmp_path):
     return str(header), str(netlist)
 
 
-def test_with_cells_sets_params_and_stop(tmp_path):
+def test_with_cells_sets_params(tmp_path):
     header, netlist = cells(tmp_path)
-    text = model.with_cells(BLOCK, header, netlist, {"vcentre": 1.57}, stop=2e-3)
+    text = model.with_cells(BLOCK, header, netlist, {"vcentre": 1.57})
     lines = text.splitlines()
     assert lines[0] == "* block deck"
     assert f".include {header}" in lines and f".include {netlist}" in lines
     assert not any(line.startswith(".lib") for line in lines)
     assert ".param vcentre=1.57 span=80m" in lines
-    assert ".tran 1u 0.002 uic" in lines
+    assert ".tran 1u 3m uic" in lines
 
 
 def test_with_cells_unknown_param_fails(tmp_path):
