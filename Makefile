@@ -46,7 +46,7 @@ crossings:
 	@cat build/crossings/spec/table.md
 
 # Typical benches, one folder each, and their tables
-sim: deps cosim
+sim: deps layout cosim
 	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
 	rm -rf $(SIM_DIR)
 	@for bench in $(BENCHES); do \
