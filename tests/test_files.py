@@ -33,7 +33,7 @@ def test_bad_waveform_fails(case, message):
 
 @pytest.mark.parametrize("module", ["dipvane.step", "dipvane.dip", "dipvane.testread",
                                     "dipvane.fallrate", "dipvane.slowup", "dipvane.bounce",
-                                    "dipvane.testtap", "dipvane.selftest"])
+                                    "dipvane.testtap", "dipvane.selftest", "dipvane.fastedge"])
 def test_every_bench_fails_on_an_empty_file(module):
     result = run(module, os.path.join(CASES, "empty.txt"))
     assert result.returncode != 0
@@ -78,3 +78,15 @@ def test_printed_figure_read_and_refused():
         waves.printed(log, "r_test")
     with pytest.raises(waves.WaveformError, match="no 'vref ='"):
         waves.printed(log, "vref")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.txt", "missing"),
+    ("garbled.txt", "not a number"),
+    ("truncated.txt", "expected 4"),
+])
+def test_fastedge_bad_waveform_fails(case, message):
+    result = run("dipvane.fastedge", os.path.join(CASES, case))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "=" not in result.stdout

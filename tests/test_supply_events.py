@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dipvane import bounce, dip, fallrate, slowup
+from dipvane import bounce, dip, fallrate, fastedge, slowup
 from tests import detector
 
 
@@ -159,3 +159,63 @@ def test_dip_flag_that_never_releases_fails():
     reset_n = np.where((time > 500e-6) & (time < 1.0005e-3), vdd, 0.0)
     with pytest.raises(Exception, match="never releases"):
         dip.measure_waves(time, vdd, reset_n)
+
+
+# fastedge
+
+# The bench's falls start at 1 ms and 2.302 ms and are held for 1 ms
+FAST_FALLS = (1e-3, 2.302e-3)
+
+
+def fastedge_supply():
+    points = [(0, 0), (100e-6, 1.95)]
+    for start, low in zip(FAST_FALLS, (1.61, 1.65)):
+        points += [(start, 1.95), (start + 1e-6, low), (start + 1.001e-3, low),
+                   (start + 1.002e-3, 1.95)]
+    points += [(3.604e-3, 1.95)]
+    return detector.supply(points, step=0.5e-6)
+
+
+def fastedge_flag(time, vdd, lows=(), release=500e-6):
+    """Flag released at release and pulled low over each (start, end) of lows."""
+    high = time > release
+    for start, end in lows:
+        high &= (time < start) | (time > end)
+    return np.where(high, vdd, 0.0)
+
+
+def test_fastedge_quiet_flag():
+    time, vdd = fastedge_supply()
+    result = dict(fastedge.measure_waves(time, vdd, fastedge_flag(time, vdd)))
+    assert result["edges"] == 0
+
+
+@pytest.mark.parametrize("lows, edges", [
+    ([(1.004e-3, 1.341e-3)], 2),
+    ([(2.306e-3, 2.645e-3)], 2),
+    ([(1.004e-3, 1.341e-3), (2.306e-3, 2.645e-3)], 4),
+    ([(1.2e-3, 1.2005e-3)], 2),
+    ([(2.5e-3, 4e-3)], 1),
+])
+def test_fastedge_counts_every_edge(lows, edges):
+    time, vdd = fastedge_supply()
+    result = dict(fastedge.measure_waves(time, vdd, fastedge_flag(time, vdd, lows)))
+    assert result["edges"] == edges
+
+
+def test_fastedge_flag_that_never_releases_fails():
+    time, vdd = fastedge_supply()
+    with pytest.raises(Exception, match="never releases"):
+        fastedge.measure_waves(time, vdd, np.zeros_like(vdd))
+
+
+def test_fastedge_release_after_the_first_fall_fails():
+    time, vdd = fastedge_supply()
+    with pytest.raises(Exception, match="not released before the first fall"):
+        fastedge.measure_waves(time, vdd, fastedge_flag(time, vdd, release=1.5e-3))
+
+
+def test_fastedge_supply_without_falls_fails():
+    time, vdd = detector.supply([(0, 0), (100e-6, 1.95), (3.6e-3, 1.95)])
+    with pytest.raises(Exception, match="expected 2 supply falls"):
+        fastedge.measure_waves(time, vdd, fastedge_flag(time, vdd))
