@@ -21,6 +21,13 @@ xref vdd vss pbias vref ref_core
 xchold1 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
+* vtap compensation, 57 x 57 um MIM to vss
+* The input pair's gates couple vtap to vdd through their n-well (0.51 to 0.60 pF). We put
+* 1/r - 1 = 11.4 times that from vtap to vss, so the tap follows r*vdd on a fast edge instead
+* of diving below vref. It is sized at ff_hot, where the MIM reads 11% low, so tt and ss_cold
+* are 12% and 21% over, which slows the step assertion at ss_cold.
+xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57
+
 * supply sensing
 xdivider vdd vss trip_test vtap divider
 xcomparator vdd vss pbias vtap vref cmp_out comparator
