@@ -29,11 +29,13 @@
 .csparam base_c={vdd}
 
 * supply: power-up, then the level that the control block sets through the filter
+* The filtered level adds through a linear controlled source. A behavioural sum at ss, 0 C left
+* one mismatch sample in a false state from 29 us on, with 7 mA flowing back into the supply.
 vpower power 0 pwl(0 0 100u {vdd})
 vlevel level 0 0
 rlevel level level_f {tau/1n}
 clevel level_f 0 1n
-bsupply supply 0 v=v(power)+v(level_f)
+elevel supply power level_f 0 1
 rsupply supply vdd 1
 
 * test inputs held low through 1 kohm
@@ -48,10 +50,11 @@ creset reset_n 0 50f
 catest atest 0 50p
 ratest atest 0 1meg
 
-* The step is held to 2 us because a comparator flip at the end of a long step during a hold at
-* ff, 70 C sent vtap and vref to about -0.7 V in one step, a false state that ngspice kept.
+* The step is held to 1 us. With 5 us a comparator flip at ff, 70 C, and with 2 us the power-up
+* of one ss, 0 C sample, each left the divider in a false state with nodes at kilovolts, where the
+* kit's poly resistor model turns negative. The search then refuses the run.
 .option method=gear
-.tran 1u {0.3*pace} 0 2u uic
+.tran 1u {0.08*pace} 0 1u uic
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(xdut.cmp_out)
@@ -59,7 +62,9 @@ set numdgt=10
 echo trials > trials.txt
 
 * power-up and release
-stop when time = $&t_release_c
+* Every stop is 'time >' because ngspice meets 'time =' only within 3 ulp, and a search that
+* missed one ran on to the end of the transient.
+stop when time > $&t_release_c
 run
 
 * falling trip: each trial approaches from above with the flag released
@@ -72,7 +77,7 @@ while count < halvings_c
   let t_stop = t_start + hold_fall_c
   alter vlevel dc = $&target - $&base_c
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   stop when v(reset_n) < 0.4
   resume
   let t_end = time[length(time) - 1]
@@ -83,12 +88,12 @@ while count < halvings_c
     alter vlevel dc = 0
     let t_stop = t_end + rearm_wait_c
     delete all
-    stop when time = $&t_stop
+    stop when time > $&t_stop
     stop when v(reset_n) > 1.35
     resume
     let t_stop = time[length(time) - 1] + 50u
     delete all
-    stop when time = $&t_stop
+    stop when time > $&t_stop
     resume
   else
     let hi = target
@@ -100,12 +105,12 @@ end
 alter vlevel dc = 1.2 - $&base_c
 let t_stop = time[length(time) - 1] + rest_c
 delete all
-stop when time = $&t_stop
+stop when time > $&t_stop
 resume
 alter vlevel dc = 1.1 - $&base_c
 let t_stop = t_stop + rest_c
 delete all
-stop when time = $&t_stop
+stop when time > $&t_stop
 resume
 
 * rising trip: each trial approaches from below with the comparator low
@@ -118,7 +123,7 @@ while count < halvings_c
   let t_stop = t_start + hold_rise_c
   alter vlevel dc = $&target - $&base_c
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   stop when v(xdut.cmp_out) > 1.0
   resume
   let t_end = time[length(time) - 1]
@@ -129,12 +134,12 @@ while count < halvings_c
     alter vlevel dc = $&fall_lo_c - $&base_c
     let t_stop = t_end + rearm_wait_c
     delete all
-    stop when time = $&t_stop
+    stop when time > $&t_stop
     stop when v(xdut.cmp_out) < 0.4
     resume
     let t_stop = time[length(time) - 1] + 50u
     delete all
-    stop when time = $&t_stop
+    stop when time > $&t_stop
     resume
   else
     let lo = target
@@ -148,12 +153,12 @@ end
 alter vlevel dc = 0
 let t_stop = time[length(time) - 1] + release_hold_c
 delete all
-stop when time = $&t_stop
+stop when time > $&t_stop
 resume
 alter vlevel dc = 1.95 - $&base_c
 let t_stop = t_stop + top_hold_c
 delete all
-stop when time = $&t_stop
+stop when time > $&t_stop
 resume
 
 let vdd = v(vdd)

@@ -41,12 +41,12 @@ xrdp sdp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=448
 xrdn sdn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=448
 
 * cross-coupled pair
-* Width ratio 1.16, with resistors shorter by the same ratio. The hysteresis moves by about
+* Width ratio 1.1725, with resistors shorter by the same ratio. The hysteresis moves by about
 * 4 mV at vdd for each 0.01 of ratio.
-xmcp outp outn scp vss sky130_fd_pr__nfet_01v8_lvt w=12.18 l=2.9 ad=3.532 as=3.532 pd=24.94 ps=24.94
-xmcn outn outp scn vss sky130_fd_pr__nfet_01v8_lvt w=12.18 l=2.9 ad=3.532 as=3.532 pd=24.94 ps=24.94
-xrcp scp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=386.2
-xrcn scn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=386.2
+xmcp outp outn scp vss sky130_fd_pr__nfet_01v8_lvt w=12.31 l=2.9 ad=3.570 as=3.570 pd=25.2 ps=25.2
+xmcn outn outp scn vss sky130_fd_pr__nfet_01v8_lvt w=12.31 l=2.9 ad=3.570 as=3.570 pd=25.2 ps=25.2
+xrcp scp vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=382.1
+xrcn scn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=382.1
 
 * second stage, one unit copy as load
 * The lvt driver switches while the rising latch node is still low in its swing, which

@@ -18,12 +18,12 @@ xrt10 t9 tap_normal vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
 * bottom leg, 2.01 Mohm
 * The bottom leg is drawn 1.41 um wide (0.10 % sigma against the top leg's 0.14 %), which
 * keeps the tap ratio sigma near 0.16 %. Its lengths set the tap ratios.
-xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=216.5
-xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=216.5
-xrb1 tap_test b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.9
-xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.9
-xrb3 b2 b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.9
-xrb4 b3 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.9
+xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=216.1
+xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=216.1
+xrb1 tap_test b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
+xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
+xrb3 b2 b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
+xrb4 b3 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
 
 * trip_test pull-down
 * w=0.42 l=20 stops ngspice at ss (Pclm is not positive), so the leaker is 0.55 wide.
