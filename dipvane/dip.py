@@ -27,14 +27,18 @@ def low_time(time, vdd, reset_n, t_return):
     return edges[0][0] - t_return
 
 
+def released_before_first_drop(time, vdd, reset_n):
+    """A flag that is still low when the supply first leaves its settled level is an error."""
+    first_drop = waves.cross(time, vdd, RETURNED, rising=False)[0][0]
+    if not waves.at(time, reset_n, first_drop) > 0.5 * waves.at(time, vdd, first_drop):
+        raise waves.WaveformError("reset_n is not released before the supply first drops")
+
+
 def measure_waves(time, vdd, reset_n):
     back = returns(time, vdd)
     if len(back) != 2:
         raise waves.WaveformError(f"expected two supply returns, found {len(back)}")
-
-    first_drop = waves.cross(time, vdd, RETURNED, rising=False)[0][0]
-    if not waves.at(time, reset_n, first_drop) > 0.5 * waves.at(time, vdd, first_drop):
-        raise waves.WaveformError("reset_n is not released before the first dip")
+    released_before_first_drop(time, vdd, reset_n)
 
     dip_low, cycle_low = (low_time(time, vdd, reset_n, t) for t in back)
     return [

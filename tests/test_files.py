@@ -31,13 +31,20 @@ def test_bad_waveform_fails(case, message):
     assert "=" not in result.stdout
 
 
-@pytest.mark.parametrize("module", ["dipvane.step", "dipvane.dip", "dipvane.testread",
+@pytest.mark.parametrize("module", ["dipvane.step", "dipvane.dip", "dipvane.sag", "dipvane.testread",
                                     "dipvane.fallrate", "dipvane.slowup", "dipvane.bounce",
                                     "dipvane.testtap", "dipvane.selftest"])
 def test_every_bench_fails_on_an_empty_file(module):
     result = run(module, os.path.join(CASES, "empty.txt"))
     assert result.returncode != 0
     assert "empty" in result.stderr
+
+
+def test_garbled_sag_file_fails():
+    result = run("dipvane.sag", os.path.join(CASES, "garbled.txt"))
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    assert "=" not in result.stdout
 
 
 def test_no_run_folder_fails():

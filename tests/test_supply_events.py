@@ -1,8 +1,14 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
-from dipvane import bounce, dip, fallrate, slowup
+from dipvane import bounce, dip, fallrate, sag, slowup
 from tests import detector
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 # fallrate
@@ -159,3 +165,103 @@ def test_dip_flag_that_never_releases_fails():
     reset_n = np.where((time > 500e-6) & (time < 1.0005e-3), vdd, 0.0)
     with pytest.raises(Exception, match="never releases"):
         dip.measure_waves(time, vdd, reset_n)
+
+
+# sag
+
+SAG_LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9)
+SAG_EDGE = 10e-6
+SAG_HOLD = 2e-3
+SAG_PERIOD = 2 * SAG_EDGE + SAG_HOLD + 2.2e-3
+
+
+def sag_starts(count):
+    return [1e-3 + k * SAG_PERIOD for k in range(count)]
+
+
+def sag_waves(lows, levels=SAG_LEVELS):
+    """The sag bench's supply, and a flag released lows[k] after the k-th return.
+
+    The flag falls 5 us after each sag starts, and a release that would come after the next
+    sag never happens.
+    """
+    starts = sag_starts(len(levels))
+    points = [(0, 0), (100e-6, 1.8)]
+    for start, level in zip(starts, levels):
+        points += [(start, 1.8), (start + SAG_EDGE, level), (start + SAG_EDGE + SAG_HOLD, level),
+                   (start + 2 * SAG_EDGE + SAG_HOLD, 1.8)]
+    points.append((starts[-1] + SAG_PERIOD, 1.8))
+    time, vdd = detector.supply(points)
+
+    ends = [start + 5e-6 for start in starts[1:]] + [time[-1] + 1.0]
+    high = (time > 600e-6) & (time < starts[0] + 5e-6)
+    for start, level, low, end in zip(starts, levels, lows, ends):
+        rise = start + SAG_EDGE + SAG_HOLD
+        back = rise + SAG_EDGE * (dip.RETURNED - level) / (1.8 - level)
+        high |= (time > back + low) & (time < end)
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_sag_reads_each_reset():
+    lows = (410e-6, 530e-6, 620e-6, 450e-6, 1.5e-3)
+    result = dict(sag.measure_waves(*sag_waves(lows)))
+    for level, low in zip(SAG_LEVELS, lows):
+        assert result[sag.name(level)] == pytest.approx(low * 1e6, abs=2)
+    assert sag.name(0.5) == "low_0v5_us"
+    assert result["low_us"] == pytest.approx(410, abs=2)
+    assert result["release_us"] == pytest.approx(1500, abs=2)
+
+
+@pytest.mark.parametrize("lows", [(300e-6, 400e-6, 500e-6, 600e-6, 1.9e-3),
+                                  (1.9e-3, 600e-6, 500e-6, 400e-6, 300e-6)])
+def test_sag_picks_the_shortest_reset_and_the_longest_release(lows):
+    result = dict(sag.measure_waves(*sag_waves(lows)))
+    assert result["low_us"] == pytest.approx(300, abs=2)
+    assert result["release_us"] == pytest.approx(1900, abs=2)
+
+
+def test_sag_flag_that_stays_high_reads_zero():
+    time, vdd, reset_n = sag_waves((400e-6,) * 5)
+    start = sag_starts(5)[1]
+    reset_n = np.where((time > start) & (time < start + SAG_PERIOD - 1e-6), vdd, reset_n)
+    result = dict(sag.measure_waves(time, vdd, reset_n))
+    assert result["low_0v6_us"] == 0
+    assert result["low_us"] == 0
+
+
+@pytest.mark.parametrize("index", [2, 4])
+def test_sag_missing_release_fails(index):
+    # a release later than the next sag, or later than the end of the run
+    lows = [400e-6] * 5
+    lows[index] = 2.5e-3
+    with pytest.raises(Exception, match="never releases"):
+        sag.measure_waves(*sag_waves(lows))
+
+
+def test_sag_missing_return_fails():
+    with pytest.raises(Exception, match="expected 5 supply returns, found 4"):
+        sag.measure_waves(*sag_waves((400e-6,) * 4, levels=SAG_LEVELS[:4]))
+
+
+def test_sag_levels_out_of_order_fail():
+    with pytest.raises(Exception, match="sag 1 reaches 0.600 V"):
+        sag.measure_waves(*sag_waves((400e-6,) * 5, levels=(0.6, 0.5, 0.7, 0.8, 0.9)))
+
+
+def test_sag_flag_low_before_the_first_sag_fails():
+    time, vdd, reset_n = sag_waves((400e-6,) * 5)
+    reset_n = np.where(time < sag_starts(1)[0] + 100e-6, 0.0, reset_n)
+    with pytest.raises(Exception, match="not released"):
+        sag.measure_waves(time, vdd, reset_n)
+
+
+def test_sag_file_prints_its_figures(tmp_path):
+    time, vdd, reset_n = sag_waves((400e-6, 450e-6, 500e-6, 550e-6, 600e-6))
+    detector.write(tmp_path / "sag.txt", {"time": time, "vdd": vdd, "reset_n": reset_n})
+    result = subprocess.run([sys.executable, "-m", "dipvane.sag"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["low_us"]) == pytest.approx(400, abs=2)
+    assert float(lines["release_us"]) == pytest.approx(600, abs=2)
