@@ -7,7 +7,7 @@
 // overdrive. The reset driver's timer charges for t_ready while the comparator reports a good
 // supply, and the supply-loss clear empties it once the supply has fallen V_DROP below vmem, a
 // memory of its recent peak. The defaults are the block figures of the model bench at tt on
-// commit b278ea5 (make records, extracted core), rounded. The model testbench overrides them.
+// commit e568370 (signoff sim, extracted core), rounded. The model testbench overrides them.
 
 `timescale 1ns / 1ps
 
@@ -18,24 +18,24 @@ module dipvane_model #(
     parameter real V_LINE = 1.5,
 
     // divider tap ratios
-    parameter real R_NORMAL = 0.080407,
-    parameter real R_TEST = 0.054668,
+    parameter real R_NORMAL = 0.080276,
+    parameter real R_TEST = 0.054581,
 
     // comparator, input referred: static switching points from vref (V) and the
     // regeneration charge of the overdrive past them (V s)
-    parameter real V_FALL_IN = -1.2536e-3,
-    parameter real V_RISE_IN = 1.0641e-3,
-    parameter real Q_FALL = 4.162e-8,
-    parameter real Q_RISE = 7.262e-8,
+    parameter real V_FALL_IN = -1.4661e-3,
+    parameter real V_RISE_IN = 1.2520e-3,
+    parameter real Q_FALL = 4.257e-8,
+    parameter real Q_RISE = 7.110e-8,
 
     // bias start (V), supply-loss clear drop (V) and the relaxation of its memory (s)
     parameter real V_BIAS = 0.9486,
-    parameter real V_DROP = 0.7446,
-    parameter real TAU_MEM = 4.731e-3,
+    parameter real V_DROP = 0.7432,
+    parameter real TAU_MEM = 4.730e-3,
 
     // reset driver: timer at two supplies, flag delay after the comparator (s)
-    parameter real T_READY_LOW = 482.7e-6,
-    parameter real T_READY_HIGH = 483.4e-6,
+    parameter real T_READY_LOW = 481.9e-6,
+    parameter real T_READY_HIGH = 483.3e-6,
     parameter real V_READY_LOW = 1.55,
     parameter real V_READY_HIGH = 1.8,
     parameter real T_DRIVER = 9.5e-9,
