@@ -26,8 +26,6 @@ DRAWN = ["ptat_core", "ref_core", "cmp_pair"]
 TRIP_WINDOW_V = (1.40, 1.60)
 HYST_WINDOW_MV = (20, 60)
 
-# Slow walk of the ramp bench through its trip windows
-RAMP_WALK_V_PER_MS = 0.03
 
 SIZE = (6.4, 4.2)
 DPI = 100
@@ -185,9 +183,9 @@ def trip_temperature(root):
 def trip_rate(root):
     records, rates, label = swept(root / "fallrate", "rate", "fallrate")
 
-    # Slow-walk trips of the ramp bench at each corner's own temperature
-    walk = read_values(root / "ramp_temp")
-    walk_tt = read_values(root / "ramp_samples")
+    # Static trips of the ramp bench at each corner's own temperature
+    static = read_values(root / "ramp_temp")
+    static_tt = read_values(root / "ramp_samples")
 
     figure, axes = new_figure()
     lowest = TRIP_WINDOW_V[0]
@@ -199,12 +197,11 @@ def trip_rate(root):
         axes.plot(np.array(rates) / 1e3, fall, "o-", color=COLOURS[corner],
                   label=f"{corner}, {CORNER_TEMPS[corner]} C")
         if corner == "tt":
-            slow = pick(walk_tt, "curve_fall", corner)
+            settled = pick(static_tt, "curve_fall", corner)
         else:
-            slow = pick(walk, "curve_fall", corner, temp=CORNER_TEMPS[corner])
-        axes.plot([RAMP_WALK_V_PER_MS], [slow], "D", color=COLOURS[corner],
-                  markerfacecolor="none")
-    axes.plot([], [], "D", color="grey", markerfacecolor="none", label="ramp bench walk")
+            settled = pick(static, "curve_fall", corner, temp=CORNER_TEMPS[corner])
+        axes.axhline(settled, color=COLOURS[corner], linewidth=0.9, linestyle="--")
+    axes.plot([], [], "--", color="grey", linewidth=0.9, label="static trip, ramp bench")
     for limit in TRIP_WINDOW_V:
         axes.axhline(limit, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xscale("log")

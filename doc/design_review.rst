@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 worst corner. The table keeps every fault that held, what was changed, and the test or run in CI
 that now covers it. DR10 to DR12 came from a second reading of the plan, after the first circuits. R1 to R13 came
 from a review of the first release with decks outside the project, and from its second and third
-releases.
+releases. R14 to R16 came from a review of the third release with supply cases run outside the
+project. P1 to P5 are faults found in the plan of the trim code and the early warning before any of
+it was built, so their tests are the releases that will build it.
 A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
 
 .. list-table::
@@ -202,3 +204,71 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - planted
      - A planted logic fault.
      - ``[[fault]]`` on row seq_bench in ``signoff/dipvane.toml``
+   * - R14
+     - The hysteresis read on the ramp's 0.03 V/ms walk held the comparator's regeneration lag,
+       about a third of the figure. The model bench's static points gave 28.8 to 29.0 mV at tt
+       and ss_cold and 21.4 mV at ff_hot against 42 to 44 and 33 mV on the walk, so the lowest
+       ff_hot sample (28.7 mV on the walk) lay near 17 mV static.
+     - serious
+     - The ramp bench finds both trips by a search of settled levels with a lag under 1 mV, and
+       the cross-coupled ratio went from 1.16 to 1.1725 to centre the static hysteresis, with the
+       divider tap 0.18% lower to hold the falling trip.
+     - every ramp row on static figures, and the new row hyst_samples_ss (30 samples at
+       ss_cold); unit tests of the search reading in ``tests/test_ramp.py``. Outside CI, ramp at
+       a tenth of the approach rate (``--at pace=10``) and the model bench's static points
+   * - R15
+     - At ss_cold a sag from 1.8 V to 0.7 V for 2 ms with 10 us edges released the flag 2542 us
+       after the return. The start-up leg's sense node stayed at the low supply, the kick never
+       fired, and the core restarted from its own leakage while the timer was starved.
+     - serious
+     - The start-up leg clears its sense node when the supply falls below about half of its
+       recent peak, its kick inverter switches 0.6 to 0.8 V below vdd, and its sense capacitor
+       is 16 × 16 um, so it kicks again whatever the sag's length.
+     - bench sag (2 ms at 0.5, 0.6, 0.7, 0.8 and 0.9 V), rows sag_reset and sag_release at every
+       corner; ptat_start with its planted fault, slowup, bounce and dip
+   * - R16
+     - At ff_hot a fall from 1.95 V to 1.61 V in 1 us, above every falling trip, held the flag
+       low for 337 us. The input pair's coupling to its n-well dragged vtap below 0 V, because
+       vtap had only the divider's 1.85 Mohm and about 8 fF to vss.
+     - serious
+     - A 57 × 57 um MIM from vtap to vss at the top level, 1/r − 1 times the pair's coupling, so
+       vtap follows r·vdd on any edge. It slows the assertion on a real fall, which now waits
+       for vref to recover from its own dip.
+     - bench fastedge, row fastedge_edges at every corner; step (row fall_assert) and fallrate
+       (row fall_rate) for its cost
+   * - P1
+     - A trim code held in a register cleared by reset_n returns to 0 on every sag, because the
+       fuse read-out runs only after reset_n releases, so a part trimmed up cycles through resets
+       while the rail rests between the two trips, and a register that loses its contents at 0 V
+       comes back with a random code.
+     - serious
+     - A latch inside the IP, loaded by trim_load and cleared only by the IP's own supply loss.
+     - the fifth release: benches that load the code with the rail between the two trips and sag
+       to 1.49 V with the code held
+   * - P2
+     - Trimming the reset adds its comparator's offset to the warning, so the warning keeps 13 to
+       17 mV of sigma and its trimmed rising trip reaches 1.69 to 1.71 V.
+     - serious
+     - A three-bit tap select of the warning's own, searched on warn_n after the reset's code.
+     - the sixth release
+   * - P3
+     - One reading a bit at 1.50 V returns the code just below 1.50 V, and a walk that verifies
+       reads a few millivolts below the static trip, so an ss part trimmed at 27 C and verified
+       at 0 C lands near −14 mV.
+     - serious
+     - Compare at 1.50 V plus half a step after a settled hold, and verify by the static trip.
+     - the fifth release, on the static search of the ramp bench
+   * - P4
+     - A warning comparator at half the tail reads more hysteresis on a walk (the top tt sample
+       near 61 mV) and leads by only 55 us at 1 V/ms at ss.
+     - moderate
+     - Static hysteresis for both comparators, the warning's tail at least half of the reset's,
+       and a stage variant where its ratio must differ.
+     - the sixth release
+   * - P5
+     - A search with one power-up for each trial takes 204 transients for 30 tt samples and the
+       three corners, 8.5 to 17 min on 8 cores on top of the present CI.
+     - moderate
+     - One transient a sample, with a tester model in d_cosim driving the code pins through
+       1 kohm.
+     - the fifth release

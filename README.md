@@ -2,7 +2,7 @@
 
 Dipvane is a nanopower brown-out detector for the always-on 1.8 V rail of a wearable patch, built on SKY130. Its active-low flag `reset_n` is held low while the rail is below 1.50 V and released a short time after the rail comes back. It runs from the rail it watches, draws about 270 nA, needs no trimming, no external reference and no clock, and has a test mode in which the production tester reads the reference on a pin and forces a trip.
 
-The rail is divided by a res_xhigh_po string and compared with a reference from a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased by a resistor-less PTAT current source. A two-stage comparator with a positive-feedback load gives the hysteresis, and a reset driver holds the flag low until the bias has started and a timer has run out.
+The rail is divided by a res_xhigh_po string and compared with a reference from a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased by a resistor-less PTAT current source. A two-stage comparator with a positive-feedback load gives the hysteresis, and a reset driver holds the flag low until the bias has started and a timer has run out. A capacitor on the divider's tap matches its resistive ratio, so a fast fall that stays above the trip does not reset the part, and the PTAT source's start-up leg kicks again after any brown-out.
 
 ```
  ┌─────────────┐
@@ -72,7 +72,7 @@ The table below holds every row of the sign-off configuration with its worst fig
 
 ![Ramp and dip benches at tt and 27 C](doc/curve_waveforms.png)
 
-The plot shows the ramp and dip benches at tt and 27 C on the extracted core (made by `make curves`). On the ramp the supply rises in 100 µs, walks down slowly through the falling trip, rests at 1.2 V and 1.1 V, and climbs through the rising trip to 1.95 V. The flag follows the comparator down at once and up one t_ready later. On the dip bench the flag stays low for at least t_ready after a 20 µs dip to 0.8 V and after a power cycle.
+The plot shows the ramp and dip benches at tt and 27 C on the extracted core (made by `make curves`). On the ramp the supply rises in 100 µs, and the bench then searches for the static falling trip with settled levels, rests at 1.2 V and 1.1 V, searches for the static rising trip, and ends at 1.8 V and 1.95 V. The flag follows the comparator down at once and up one t_ready later. On the dip bench the flag stays low for at least t_ready after a 20 µs dip to 0.8 V and after a power cycle. Every trip and hysteresis figure is static, read with a lag under 1 mV (`doc/design.md`, Static trips).
 
 The falling trip sigma of 13.6 mV misses the 12 mV stretch goal, which gates nothing and is open in `signoff/pending` with the designs tried. Every one of the 30 mismatch samples holds the hysteresis within 20 to 60 mV at tt and at ff_hot (sigma 4.9 mV around 42.5 mV at tt) and the falling trip within 1.40 to 1.60 V at ss_cold and ff_hot.
 
@@ -101,7 +101,7 @@ On a fresh machine with the flow's tools on PATH, these commands cover the work:
 
 ```
 make layout     # draws the core cells into build/gds
-make sim        # installs the Python packages, runs every bench at tt and prints their table
+make sim        # installs the Python packages, draws the core, runs every bench at tt and prints their table
 make cosim      # compiles the sequencer for the selftest bench into build/cosim
 make test       # layout, the sequencer, unit tests of the measurement code, then signoff run on every configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI

@@ -2,7 +2,7 @@
 
 Dipvane watches the 1.8 V always-on rail of a wearable patch on SKY130 and holds its active-low flag `reset_n` low while the rail is below 1.50 V. It runs from the rail it watches, draws about 270 nA at 1.8 V and 27 C, needs no trimming, no external reference and no clock, and releases the flag a timer delay (t_ready) after the rail comes back. A test mode lets the production tester read the reference on a pin and force a trip, and a small synthesised sequencer runs that trip test from the tester's clock and reports pass on a pin.
 
-The rail is divided down by a res_xhigh_po string and compared with a reference made by a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased from a resistor-less PTAT current source. A two-stage comparator with a degenerated positive-feedback load gives the hysteresis. A reset driver holds the flag low until the bias has started and the timer has run out, and a supply-loss clear empties the timer on a dip that is too fast for the comparator.
+The rail is divided down by a res_xhigh_po string and compared with a reference made by a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased from a resistor-less PTAT current source. A two-stage comparator with a degenerated positive-feedback load gives the hysteresis. A reset driver holds the flag low until the bias has started and the timer has run out, and a supply-loss clear empties the timer on a dip that is too fast for the comparator. The clear acts on a drop below the supply's recent peak, so on a slow fall only the comparator clears the timer. A capacitor on the divider's tap keeps the tap at its share of the supply on fast edges, so a fast fall that stays above the trip does not reset the part.
 
 ```
  vdd ──┬──────────────┬──────────────────────────────┬───────────────┐
@@ -125,7 +125,7 @@ The buffer's loop gain into 50 pF and 1 Mohm is 26 to 29 dB at low frequency and
 
 ### Drawn core
 
-The reference pair, the PTAT pairs with their mirrors and the comparator's input pair are drawn by `layout/core.py` (`make layout`), common-centroid with dummies and their own tie rings. Each is clean in Magic DRC and matches in netgen LVS in its own sign-off configuration.
+The reference pair, the PTAT pairs with their mirrors and the comparator's input pair are drawn by `layout/core.py` (`make layout`), with dummies and their own tie rings. The comparator's input pair, the reference's mirror rows, the PTAT source's weak pair and its self-cascode quad are common-centroid. The reference pair's series stacks share a centroid only as whole stacks, and the PTAT mirror's three copies stand in line. Each cell is clean in Magic DRC and matches in netgen LVS in its own sign-off configuration.
 
 ![cmp_pair, 74.8 by 33.0 um](layout_cmp_pair.png)
 ![ref_core, 138.7 by 54.1 um](layout_ref_core.png)
@@ -138,21 +138,21 @@ The sequencer tests the trip path from the divider's test tap to the flag. The t
 | Step | Sequencer | Detector | Time at tt |
 | --- | --- | --- | --- |
 | 1 | waits for the synchronised flag to be high | power-up reset ends t_ready after the rising trip | up to t_ready after power-up |
-| 2 | raises its request, trip_test goes high | the test tap puts the falling trip above 1.95 V, the flag asserts | about 10 us |
+| 2 | raises its request, trip_test goes high | the test tap puts the falling trip above 1.95 V, the flag asserts | about 16 us |
 | 3 | drops the request once the flag is seen low | the flag releases t_ready later | t_ready, about 0.45 ms |
 | 4 | raises test_done with test_pass | | two clocks |
 
 Each wait is bounded by 4000 clocks, which is 4 ms at the fastest permitted clock of 1 MHz and covers the specification's 2 ms release plus our 1.5 ms bound on t_ready. A wait that runs out ends the test with test_done high and test_pass low, and drops the request, so a part whose test tap is dead or whose flag never releases fails after one wait. The clock may be slower, down to 100 kHz, where a failing part takes ten times longer to report. The flag is sampled through two flip-flops, and test_rst_n is the only reset, because the flag falls during its own test.
 
-The selftest bench runs exactly this sequence on the transistor-level detector, with the sequencer's RTL in Icarus through ngspice's d_cosim, a 1 MHz clock with 5 ns edges through 1 kohm into 300 fF, and test_start raised inside the power-up reset. These figures come from `signoff sim signoff/dipvane.toml selftest` at each corner on commit b278ea5, extracted core:
+The selftest bench runs exactly this sequence on the transistor-level detector, with the sequencer's RTL in Icarus through ngspice's d_cosim, a 1 MHz clock with 5 ns edges through 1 kohm into 300 fF, and test_start raised inside the power-up reset. These figures come from `signoff sim signoff/dipvane.toml selftest` at each corner on commit e568370, extracted core:
 
 | Corner | Request after start (us) | Assertion after request (us) | Release after request drop (us) | test_done (us) | pass |
 | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 546.5 | 6.2 | 489.5 | 1047.5 | 1 |
-| ss, 0 C | 659.5 | 8.7 | 618.4 | 1291.5 | 1 |
-| ff, 70 C | 435.5 | 4.3 | 361.6 | 806.5 | 1 |
+| tt, 27 C | 545.5 | 15.7 | 504.8 | 1070.5 | 1 |
+| ss, 0 C | 656.5 | 22.9 | 636.3 | 1320.5 | 1 |
+| ff, 70 C | 434.5 | 10.2 | 374.5 | 824.5 | 1 |
 
-A good part therefore reports within about 1.3 ms of power-up at 1 MHz. The sequencer is 90 standard cells of sky130_fd_sc_hd (104 after repair) and meets timing at 1 MHz at the slow and fast Liberty corners with a 5% derate (`make flow`).
+A good part therefore reports within about 1.4 ms of power-up at 1 MHz. The sequencer is 90 standard cells of sky130_fd_sc_hd (104 after repair) and meets timing at 1 MHz at the slow and fast Liberty corners with a 5% derate (`make flow`).
 
 ## Reference design
 
@@ -186,8 +186,8 @@ With alpha this close to 1 the two devices run at almost the same inversion leve
 - the supply-loss clear empties the timer and holds the flag low while vdd is more than V_DROP below vmem, a memory of the supply's peak that relaxes with TAU_MEM;
 - reset_n = cmp_out AND ready AND no clear, T_DRIVER after its inputs, and atest follows the selected node with TAU_ATEST while test_en is high.
 
-The defaults are the block figures at tt. For another corner, run the model bench (`signoff sim signoff/dipvane.toml model --corner ss_cold --out DIR`), which simulates the reference, the divider, the comparator and the reset driver through the sign-off header and netlists, writes the parameters to `params.svh` and `params.txt` in its run folder, runs the model on the ramp bench's supply profile in Icarus and compares its falling trip with the transistors' own walk. `tb/model_tb.sv` shows how to drive the model from a supply profile with the generated parameters. The model does not describe the test buffer's settling (TAU_ATEST is a plain estimate), the comparator's supply sensitivity, or any behaviour below about 1 V beyond the bias start and the clear.
+The defaults are the block figures at tt. For another corner, run the model bench (`signoff sim signoff/dipvane.toml model --corner ss_cold --out DIR`), which simulates the reference, the divider, the comparator and the reset driver through the sign-off header and netlists, writes the parameters to `params.svh` and `params.txt` in its run folder, finds the model's static trips in Icarus on slow walks through them, and compares its static falling trip with the transistors' from the ramp deck's search. `tb/model_tb.sv` shows how to drive the model from a supply profile with the generated parameters. The model does not describe the test buffer's settling (TAU_ATEST is a plain estimate), the comparator's supply sensitivity, the supply's coupling onto vref (so it asserts on the step bench's fall after 11 µs at tt where the transistors take 30 µs), or any behaviour below about 1 V beyond the bias start and the clear. Its static hysteresis reads 4 to 5 mV below the transistors', because the model bench extrapolates the static points from two walk rates.
 
 ## Long records
 
-`make records` runs the model over records too long for ngspice, with each corner's parameters from the model bench, and writes `doc/records.md`. On a 1 s power-up the flag releases once, at 1.49 to 1.58 V. On a 10 s battery discharge from 1.95 V to 1.1 V with 100 mV load steps every 100 ms, the flag first asserts when a load step reaches the falling trip (at 3.5 to 4.6 s), resets on each further step until the unloaded rail is below the rising trip, and stays low from then on. Over 1000 random dips (0 to 1.7 V deep, 10 us to 1 ms wide) no dip that went 20 mV below the falling trip for 100 us or longer was missed, none that stayed above the rising trip reset the part, and the shortest reset after a return was 352 us (ff_hot). These are model figures, from the run named in `doc/records.md`.
+`make records` runs the model over records too long for ngspice, with each corner's parameters from the model bench, and writes `doc/records.md`. On a 1 s power-up the flag releases once, at 1.50 to 1.59 V. On a 10 s battery discharge from 1.95 V to 1.1 V with 100 mV load steps every 100 ms, the flag first asserts when a load step reaches the falling trip (at 3.5 to 4.6 s), resets on each further step until the unloaded rail is below the rising trip, and stays low from then on. Over 1000 random dips (0 to 1.7 V deep, 10 us to 1 ms wide) no dip that went 20 mV below the falling trip for 100 us or longer was missed, none that stayed above the rising trip reset the part, and the shortest reset after a return was 352 us (ff_hot). These are model figures, from the run named in `doc/records.md`.

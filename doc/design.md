@@ -21,7 +21,7 @@ The final reference runs four times that current, with four mirror legs a side a
 
 The series pairs are needed because the kit's models stop at L = 20 µm. The mirror legs are longer than the w=2 l=8 unit, and the higher threshold of the longer channel gives them 0.57 of the unit current.
 
-The divider ratio follows from r = Vref/1.52. With the comparator's offset and half its hysteresis taken into account, the tap that puts the falling trip at 1.50 V at tt is r = 0.0804. Every error referred to the comparator input counts 1/r = 12.4 times at vdd. Note that vref falls by about 1.3 mV/V with the supply, so at 1.50 V it sits about 0.4 mV below its 1.8 V value, which the tap absorbs.
+The divider ratio follows from r = Vref/1.52. With the comparator's offset and half its hysteresis taken into account, the tap sits at r = 0.0803, where the static falling trip is 1.5045 V at tt and 27 C. Every error referred to the comparator input counts 1/r = 12.4 times at vdd. Note that vref falls by about 1.3 mV/V with the supply, so at 1.50 V it sits about 0.4 mV below its 1.8 V value, which the tap absorbs.
 
 With one leg a side, a 30-sample mismatch run at tt (fixed seeds 1 to 30, whole PTAT source included) gave a vref sigma of 0.82 mV. About 0.62 mV of it comes from the spread of the bias current (9.5 % sigma), because the two devices have different slope factors (1.46 and 1.19) and vref rises by 6.6 mV for each e-fold of current. The four-leg reference has not had its own vref mismatch run; the trip sigma below includes it.
 
@@ -31,7 +31,7 @@ The bias is a resistor-less self-biased source with two pairs of nfet_01v8. A we
 
 A unit copy, `sky130_fd_pr__pfet_01v8 w=2 l=8` with source and bulk at vdd and gate at `pbias`, gives I0 = 10.0 nA at tt, 27 C and 1.8 V. It falls to 9.4 nA at 1.5 V and 8.3 nA at 1.1 V, and goes from 9.1 nA at 0 C to 11.4 nA at 70 C. Its sigma under mismatch is 9.5 %. The core draws 30.1 nA, three branches of I0, against the 20 nA first planned, because the weak pair and the self-cascode pair each need a branch of their own.
 
-The start-up leg holds a sense node low with a 50 fF MIM capacitor. While it is low, an inverter drives `kick`, which turns on a long pull-down on `pbias`. Current into `nstart` alone cannot start the core, because the self-cascode pair stays off with its gate at 0 V, so the pull on `pbias` is what turns on every branch. Four unit copies charge the sense node once the source runs, and the leg turns off. A stack of six long NMOS, gated by `kick`, holds the sense node down against those copies while the supply is too low for them, so on a slow power-up the kick stays on until 0.87 V (ff, 70 C), 0.99 V (tt) and 1.06 V (ss, 0 C), where the core can hold its own current. The first leg let go near 0.8 V with the core at about 1% of its current. Two diodes clamp `kick` near 1.4 V, so a kick on a fast supply rise cannot overdrive `pbias` for long. `pbias` has a 200 fF MIM capacitor to vdd, so it follows a supply step.
+The start-up leg holds a sense node low with a 16 × 16 µm MIM capacitor (about 0.5 pF). While it is low, an inverter drives `kick`, which turns on a long pull-down on `pbias`. Current into `nstart` alone cannot start the core, because the self-cascode pair stays off with its gate at 0 V, so the pull on `pbias` is what turns on every branch. Four unit copies charge the sense node once the source runs, and the leg turns off. A stack of six long NMOS, gated by `kick`, holds the sense node down against those copies while the supply is too low for them, so on a slow power-up the kick stays on until 0.87 V (ff, 70 C), 0.99 V (tt) and 1.06 V (ss, 0 C), where the core can hold its own current. The first leg let go near 0.8 V with the core at about 1% of its current. Two diodes clamp `kick` near 1.4 V, so a kick on a fast supply rise cannot overdrive `pbias` for long. `pbias` has a 200 fF MIM capacitor to vdd, so it follows a supply step.
 
 On the 10 ms power-up of slowup (scratch decks with a unit-copy probe, schematic), the bias and the reference settle at these supplies:
 
@@ -41,19 +41,30 @@ On the 10 ms power-up of slowup (scratch decks with a unit-copy probe, schematic
 | ss, 0 C | 1.080 V | 1.072 V | below 0.90 V |
 | ff, 70 C | 0.879 V | 0.979 V | below 0.32 V |
 
-Note that the core's own headroom limits how close to its 1.8 V value the current can be at 1.1 V: 83% at tt, 77% at ss and 0 C, 87% at ff and 70 C. The reference moves much less than the current, so the comparator reads a low supply correctly from about 0.9 V up, and slowup's row slow_power_up_bias holds that from 1.1 V at every corner. A 50 ms power-up gives the same supplies within 15 mV. After a dip to 0.5 V at ss and 0 C the flag releases 0.7 to 1.3 ms after the supply settles, depending on the dip's edges.
+Note that the core's own headroom limits how close to its 1.8 V value the current can be at 1.1 V: 83% at tt, 77% at ss and 0 C, 87% at ff and 70 C. The reference moves much less than the current, so the comparator reads a low supply correctly from about 0.9 V up, and slowup's row slow_power_up_bias holds that from 1.1 V at every corner. A 50 ms power-up gives the same supplies within 15 mV.
+
+The leg must also kick again after a brown-out. During a sag, sense follows the supply down through the unit copies, and at first nothing pulled it lower. On the return the kick then rose only to 0.1 to 0.4 V, pbias was carried up by its decoupling, and the core restarted from its own leakage in 1.5 to 10 ms. Two paths now re-arm the leg:
+
+- A node `mem` keeps the highest recent supply on 2 pF, through an lvt diode whose n-well is `mem` itself. When vdd falls below about half of `mem`, a long lvt PMOS from `mem` lifts a small node above six long leakers gated by vdd, and an NMOS empties sense. The sink stack then holds the kick on for the rest of the sag, so the core is pulled on as soon as the supply returns, whatever the length of the sag and whether the supply returns to 1.8 V or only to 1.1 V.
+- The kick inverter's pull-down is six long devices in series, which puts its switching point 0.6 to 0.8 V below vdd. A return from a sag that the first path misses, such as a slow fall or a sag to 0.7 to 0.9 V, still finds sense below that point and kicks.
+
+The sense capacitor is 16 × 16 µm so that the copies of a collapsed core (0.5 to 1 nA) cannot pull sense up along with a return that takes up to 1 ms. None of this draws current at rest. The sag bench holds 2 ms at 0.5, 0.6, 0.7, 0.8 and 0.9 V with 10 µs edges, and its rows sag_release and sag_reset hold every release within 2 ms of the return and every reset to at least 200 µs (figures in the README). Scratch runs on the same leg (extracted core, outside the project) gave releases within 0.68 ms for sags held 20 µs and 10 ms, within 0.83 ms with 100 µs edges and within 1.04 ms with 1 ms edges. With 1 ms edges the shortest reset measured from the return reads 161 µs at ff_hot, because t_ready starts at the rising trip, about 0.2 ms before the supply reaches 1.79 V.
 
 ## Divider
 
-The divider is a res_xhigh_po string of about 24.8 Mohm, which draws about 73 nA at 1.8 V. The top leg is ten 0.35 µm wide segments of 310 µm (22.9 Mohm). The bottom leg is 1.41 µm wide, because it sets the ratio's mismatch, and holds the normal tap at r = 0.0804 and the test tap at 0.68·r below it. A transmission-gate pair, selected by trip_test, puts one tap onto `vtap`. With trip_test high the falling trip moves to about 2.2 V, above the 1.95 V top of the supply range. By hand from the kit's 4.64 %·µm, the ratio sigma is about 0.16 %.
+The divider is a res_xhigh_po string of about 24.8 Mohm, which draws about 73 nA at 1.8 V. The top leg is ten 0.35 µm wide segments of 310 µm (22.9 Mohm). The bottom leg is 1.41 µm wide, because it sets the ratio's mismatch, and holds the normal tap at r = 0.0803 and the test tap at 0.68·r below it. A transmission-gate pair, selected by trip_test, puts one tap onto `vtap`. With trip_test high the falling trip moves to about 2.2 V, above the 1.95 V top of the supply range. By hand from the kit's 4.64 %·µm, the ratio sigma is about 0.16 %.
 
-To move the trip, scale the six bottom-leg lengths together. For a ratio r the scale is (r/(1−r)) divided by its present value, 0.0875.
+To move the trip, scale the six bottom-leg lengths together. For a ratio r the scale is (r/(1−r)) divided by its present value, 0.0873.
+
+The tap is compensated for the comparator's input pair, whose gates couple vtap to vdd through their n-well with 0.51 to 0.60 pF over the corners and supplies (AC scratch deck on the extracted cmp_pair). With only the divider's 1.85 Mohm behind the tap, a 1 µs fall from 1.95 V to 1.61 V dragged vtap from 157 mV to −24 mV at ff_hot and reset the part, although 1.61 V is above every falling trip. A 57 × 57 µm MIM capacitor from vtap to vss makes the tap's capacitive ratio match its resistive one, about 1/r − 1 = 11.4 times the coupling, so vtap follows r·vdd on any edge. It is placed in `ip/dipvane.spice` beside the vref hold capacitors, because it balances the comparator's load, and because the model bench walks the divider with the comparator's supply held, where a capacitor in the divider would only add lag.
+
+The MIM reads 11% low at ff_hot and 11% high at ss_cold, so we sized it at the ff_hot balance (5.7 pF), which leaves tt and ss_cold 12% and 21% over-compensated. Over-compensation makes vtap lag. On a rise that does no harm, because vref moves by only about 3.5% of the step, but it slows the assertion on a real fall. vref still dips with the supply, so the step assertion now waits for vref to recover: 29.6 µs at tt and 44.5 µs at ss_cold against 50 µs allowed, where it was 7 and 9 µs. The trip on a 1 V/ms fall is 9 to 16 mV lower than before, because the coupling no longer leads the tap, and at ss_cold and 0 C it is 1.408 V against the 1.40 V limit (step and fallrate at every corner, `signoff sim` on commit e568370).
 
 ## Comparator
 
 The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well at vdd. The common mode is only vref, and the body effect lifts the pair's source enough to leave the load its headroom at ff and 70 C. The tail is ten unit copies (100 nA).
 
-The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.16 times as wide. Each latch device has its own res_xhigh_po source resistor of about 2.1 Mohm (1.8 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 25 nA of the 50 nA on each side. A second stage with an lvt driver and one unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low.
+The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.1725 times as wide. Each latch device has its own res_xhigh_po source resistor of about 2.1 Mohm (1.8 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 25 nA of the 50 nA on each side. A second stage with an lvt driver and one unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low.
 
 We came to this load because the first one, a plain weak-inversion latch of nfet_01v8 (41.6 µm² a device, ratio 1.07), gave a hysteresis of 45.7 mV mean and 11.6 mV sigma at tt. Each switching point carries the relative current error of one diode against the opposite cross-coupled device, and in weak inversion that error refers to the input one to one. Three things now shrink it:
 
@@ -61,9 +72,9 @@ We came to this load because the first one, a plain weak-inversion latch of nfet
 - The sinks take half of each side's current, so the latch sees half of the pair's current difference, and a load error counts half at the input. The ratio is doubled to keep the hysteresis. The sinks' own mismatch moves both switching points together, so it adds offset but no spread.
 - The smaller latch (30 µm² a device) has less gate capacitance, so the 100 nA tail settles it quickly on a supply fall.
 
-By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 4.9 mV (mean 42.5 mV, `signoff sim`, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 to keep the hysteresis centred (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
+By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 5.1 mV of static hysteresis sigma (mean 40.1 mV, `signoff sim`, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
 
-The hysteretic load still flips more slowly close to its threshold than away from it, so the hysteresis read on a slow walk depends a little on the rate. The ramp bench walks at 0.03 V/ms through the trip windows. On a linear fall at 1 V/ms (fallrate) the trip now lies 30 to 35 mV below the slow-walk trip, against 50 to 57 mV with the first latch.
+The ratio is now 1.1725, which centres the static hysteresis in its 20 to 60 mV window. With 1.16 the static hysteresis was 27.9 to 35.3 mV over the corners and temperatures, and the 90 mismatch samples at tt, ss_cold and ff_hot spread from 22.0 to 47.8 mV. With 1.1725 the corners read 33.0 to 40.4 mV and the samples 27.1 to 52.5 mV, about 7 mV inside either limit. A larger ratio also lowers the falling trip by half the added hysteresis, so the six bottom-leg lengths of the divider went down by 0.18% to hold the falling trip where it was (1.4604 V at ss and 0 C, 1.5549 V at ff and 70 C). The falling trip's margins are then alike at both ends: the highest ff_hot sample trips at 1.592 V, and the 1 V/ms fall at ss and 0 C trips at 1.41 V (fallrate, see the Divider section).
 
 The comparator's budgets at the input follow from the ratio:
 
@@ -72,9 +83,27 @@ The comparator's budgets at the input follow from the ratio:
 | Falling trip limit | ±8.0 mV | ±100 mV |
 | Vref over the three corners (refdrift) | 119.1 to 126.2 mV | about ±44 mV |
 | Trip sigma limit | 2.0 mV | 25 mV |
-| Input pair, by hand (10.9 mV·µm over 400 µm²) | 0.55 mV | 6.8 mV |
+| Input pair offset, by hand (10.9 mV·µm, 400 µm² a device, so 0.55 mV a device) | 0.77 mV | 9.6 mV |
 | Hysteresis target | 3.3 mV | 40 mV |
 | Hysteresis sigma, by hand | 0.35 mV | 4.3 mV |
+
+## Static trips
+
+The latch flips only once the overdrive past its switching point, integrated over time, reaches a regeneration charge of about 5e-7 V·s referred to vdd. A supply that moves therefore trips it beyond its static point, by about sqrt(2·Q·s) on a walk of rate s. On the 0.03 V/ms walk that the ramp bench used before, this lag was 4 mV on the falling trip and 5 mV on the rising one at tt, so the walk read 9 mV more hysteresis than the part shows on a slow supply. A battery or a regulator that loses its input moves far slower than 30 V/s, so every trip and hysteresis figure that a row judges is a static one. The fallrate bench still measures the trip at 1 V/ms on purpose.
+
+The ramp bench finds each static trip by successive approximation on settled levels, in one transient. Its control block sets each trial level through a 30 µs filter and holds it for 1 ms (falling) or 1.5 ms (rising), and it stops a trial early once the flag falls or the comparator rises. A falling trial starts from 1.8 V with the flag released, and after a flip the bench returns to 1.8 V and waits for the release. A rising trial starts from below with the comparator low, and after a flip the bench drops to 1.30 V. Ten halvings of 1.30 to 1.70 V (falling) and 1.34 to 1.74 V (rising) leave a bracket of 0.39 mV, and the figure is its middle. A level x past the static point flips after about Q/x, so a level 0.5 mV past flips within the 1 ms hold, and the reading lies within about 1 mV of the static point. The falling trip is read on reset_n and the rising trip on the comparator's output, because the flag releases t_ready later by design. Between the searches the supply rests 1.7 ms at 1.2 V and at 1.1 V, and the bench ends with 2.5 ms at 1.8 V, where the flag releases, and 0.5 ms at 1.95 V. `dipvane/ramp.py` reads the trials back from the deck's `trials.txt`, judges each one from the waveforms, and refuses a search that does not bracket a trip, trials that disagree, a trial that does not start on the right side, and a held level that did not settle within 0.5 mV of its target.
+
+The flag checks of the walk carry over with one change. Near the falling trip the comparator takes its regeneration time, so a flag that was high when the supply fell past the trip may stay high for up to 100 µs once the supply is 20 mV below the trip, and for any time closer than that. A flag that rises below that level is always an error, as is one that stays high longer.
+
+Two outside runs check the method at each corner's own temperature, on the extracted core. The first slows the approach tenfold (`--at pace=10`, which stretches the filter and every hold), and the second compares the model bench's static points, which it extrapolates from two walk rates of the comparator alone.
+
+| Corner | Falling trip, pace 1 and 10 | Rising trip, pace 1 and 10 | Model bench, falling and rising |
+| --- | --- | --- | --- |
+| tt, 27 C | 1.5045 V, 1.5045 V | 1.5441 V, 1.5441 V | 1.5052 V, 1.5409 V |
+| ss, 0 C | 1.4604 V, 1.4607 V | 1.5007 V, 1.5007 V | 1.4619 V, 1.4973 V |
+| ff, 70 C | 1.5549 V, 1.5553 V | 1.5878 V, 1.5878 V | 1.5559 V, 1.5844 V |
+
+The tenfold slower approach moves no trip by more than one bracket (0.4 mV), well within the 1.5 mV asked. The model bench's falling points lie 0.7 to 1.5 mV above the search's, and its rising points 3.2 to 3.4 mV below, so it reads the hysteresis 4 to 5 mV low. Its extrapolation assumes that the lag grows exactly as the square root of the rate, and the search shows that the lag at the slow rate is smaller than that law predicts. The pace 1 figures are from `signoff sim signoff/dipvane.toml ramp` on commit 0408d15. The pace 10 figures (the same command with `--at pace=10`) and the model figures (`signoff sim signoff/dipvane.toml model`) are from commit e568370, which added only the new start-up leg to it.
 
 ## Reset driver
 
@@ -87,6 +116,8 @@ A timer capacitor (34 × 34 µm MIM) is charged by half a unit copy (5 nA) and e
 | ff | 394 µs | 369 µs | 332 µs |
 
 The supply-loss clear keeps the timer empty through a fast dip. A node `vmem` holds the highest recent supply through a diode whose n-well is `vmem` itself, so it cannot discharge back into vdd. When vdd falls about a threshold below `vmem`, a sense PMOS powered from `vmem` turns on an NMOS that empties the timer, without pbias or cmp_out. Four long leakers let `vmem` follow slow supply changes.
+
+Note that the clear senses a drop relative to `vmem`, not an absolute level near 1.0 V. A fall slow enough for `vmem` to follow never fires it, and then only the comparator clears the timer. `vmem` can also sit well above vdd for milliseconds. After a fall from 1.95 V to 1.52 V at 1 V/ms at ss and 0 C, `vmem` is 0.26 V above vdd at the end of the fall, 0.23 V a millisecond later and still 0.20 V after 4 ms (scratch deck on the ramp run's netlist, extracted core). The trigger's thresholds follow `vmem`, so t_ready after such a fall is longer than at power-up.
 
 The trigger's PMOS side and the `ready` inverter also run from `vmem`. With them on vdd, a 1 µs fall carried the trigger's thresholds down past a partly charged timer while `cmp_out` was still high, and the flag rose for 0.24 µs on the bounce bench. On `vmem` the thresholds stay put while vdd falls. The trigger's feedback NMOS still draws from vdd, because its current during the timer ramp pulled `vmem` down by 0.4 V. Near 1.1 V at the end of a fast fall that NMOS loses its drain, and the trigger can flip for a few hundred nanoseconds before the clear empties the timer, so the `ready` pull-up is two l=20 devices with a 16 × 16 µm MIM, which delays its rise by about 1 µs.
 
@@ -101,8 +132,10 @@ The three core cells (ptat_core, ref_core and cmp_pair) are drawn by `layout/cor
 | Cell | Placement | Size |
 | --- | --- | --- |
 | cmp_pair | One row D A B B A A B B A D (A on inp, B on inn), an n-well ring to vdd and a substrate ring to vss | 74.8 × 33.0 um |
-| ref_core | Mirror legs in two rows, gate and vref legs in ABBA order with dummies. The pair as D M1a M2a M2b M1b D, so M1 and M2 share a centroid | 138.7 × 54.1 um |
-| ptat_core | Mirror row with dummies. The weak pair as a 3 by 3 array with M3 in the middle and a dummy column each side. The self-cascode pair as a cross-coupled quad | 98.0 × 63.9 um |
+| ref_core | Mirror legs in two rows, gate and vref legs in ABBA order with dummies. The pair as D M1a M2a M2b M1b D | 138.7 × 54.1 um |
+| ptat_core | Mirror row D xpa xpb xpc D. The weak pair as a 3 by 3 array with M3 in the middle and a dummy column each side. The self-cascode pair as a cross-coupled quad | 98.0 × 63.9 um |
+
+Two of these placements are weaker than common-centroid, and we describe them as drawn. In ref_core the M1 stack and the M2 stack share a centroid only as whole stacks. Each series half sits on one side of the centre (M1a left, M1b right), so a gradient along the row shifts the halves against each other, and only the stack's sum is symmetric. In ptat_core the three mirror copies stand in line between two dummies, so a gradient along the row reaches xpa and xpc with opposite signs. They are matched by proximity only. The cross-coupled quad and the 3 by 3 weak pair are common-centroid.
 
 The weak pair has a ring of its own, because Magic's latch-up rule (LU.2) wants every n+ diffusion within 15 um of a substrate tap. The shorted dummies drop out of LVS. Each cell has its own sign-off configuration of kind analog (`signoff/CELL.toml`) with Magic DRC, netgen LVS and one row on the cell with its next stage: the unit current of ptatstart, vref of refdrift, and the input offset of the comparator on a slow walk (`benches/pairdc.sp`). `signoff/dipvane.toml` names the three layouts, so every bench of the detector simulates their extracted netlists (capacitance only) and the other cells' schematics.
 
@@ -120,12 +153,12 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | refdrift, vref at 27 C | 119.1 mV | 126.2 mV | 118.0 mV | 125.2 mV |
 | refdrift, drift | 28.3 ppm/C | 30.0 ppm/C | 11.8 ppm/C | 47.0 ppm/C |
 | bufstab, phase margin | 90.5 deg | 91.3 deg | | |
-| step, assertion | 8.6 µs | 4.4 µs | | |
+| step, assertion | 31.2 µs | 18.2 µs | | |
 | testread, error and glitches | 3.6 mV, 0 | 2.6 mV, 0 | | |
 | lowhold, flag and comparator errors | | | 0 | 0 |
-| lowhold, input pair source-drain voltage | | | 217.5 mV | 58.6 mV |
+| lowhold, input pair source-drain voltage | | | 217.2 mV | 58.4 mV |
 
-Every block works at every crossing, and every row of the crossings configuration is met. The first run missed one, the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, at 46.8 mV against the 50 mV asked, because the latch's source resistors then lifted its nodes by about 70 mV. With the shorter resistors of the third release it reads 58.6 mV. The table is from `make crossings` on commit b278ea5, which made that change.
+Every block works at every crossing, and every row of the crossings configuration is met. The first run missed one, the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, at 46.8 mV against the 50 mV asked, because the latch's source resistors then lifted its nodes by about 70 mV. With the shorter resistors of the third release it reads 58.4 mV. The table is from `signoff sim benches/crossings.toml` on the benches of `make crossings`, run on commit 781c933 after the fourth release's changes (the centred comparator, the compensated tap and the new start-up leg). The compensated tap made step slower at both crossings, 31.2 µs and 18.2 µs against 8.6 µs and 4.4 µs before. Every other figure in the table moved by 0.3 of its unit or less.
 
 ## Model
 
@@ -140,7 +173,7 @@ The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) 
 | comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
 | timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
 
-The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then runs the model on the ramp bench's supply profile in Icarus, measures it with the ramp code, and simulates the transistors' falling walk itself (the ramp deck stopped at the end of its slow window). In the model runs of `make records` on commit b278ea5 (extracted core) the model's falling trip agreed with the transistors' within 0.38 mV at tt, 0.47 mV at ss_cold and 0.27 mV at ff_hot, each run taking about a minute. The model's hysteresis read 42.3, 43.9 and 33.2 mV, close to the transistors' ramp figures in the README.
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck on the transistors and compares the two static falling trips. In `signoff sim` on commit e568370 (extracted core) they agreed within 0.72 mV at tt, 1.59 mV at ss_cold and 0.99 mV at ff_hot. The model's hysteresis reads 35.7, 35.4 and 28.5 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
 
 ## Self-test sequencer
 
@@ -209,13 +242,15 @@ The selftest bench runs the sequencer's RTL on the whole detector in one transie
 
 The supply rises from 0 to 1.8 V in 100 µs through 1 ohm. The tester's clock runs at 1 MHz, the fastest that the pin allows, where every wait count is shortest. It has 5 ns edges and reaches the sequencer through 1 kohm into 300 fF of pin capacitance. test_rst_n, test_start and trip_test_pin also come through 1 kohm, and trip_test_pin stays low. test_rst_n rises 20 µs after the supply settles and test_start 50 µs later, well inside the power-up reset, so the sequencer must first wait for the power-up release. Its trip_test output drives the detector's trip_test pin through 1 kohm, and reset_n with its 50 fF load goes back to the sequencer. Each bridge between ngspice and Icarus switches at half the supply with no band between its thresholds. A level inside the band would reach Icarus as x, and a clock that passes through x gives two rising edges. The run lasts 2 ms.
 
-`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). From `signoff sim` on commit b278ea5, extracted core:
+`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). From `signoff sim` on commit e568370, extracted core:
 
 | Corner | request_us | assert_us | release_us | done_us | pass |
 | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 546.5 | 6.2 | 489.5 | 1047.5 | 1 |
-| ss, 0 C | 659.5 | 8.7 | 618.4 | 1291.5 | 1 |
-| ff, 70 C | 435.5 | 4.3 | 361.6 | 806.5 | 1 |
+| tt, 27 C | 545.5 | 15.7 | 504.8 | 1070.5 | 1 |
+| ss, 0 C | 656.5 | 22.9 | 636.3 | 1320.5 | 1 |
+| ff, 70 C | 434.5 | 10.2 | 374.5 | 824.5 | 1 |
+
+The assertion takes 10 to 23 µs since the tap was compensated, against 4 to 9 µs before, because the test tap now charges the tap capacitor when trip_test switches it in.
 
 The request rises 2 to 3 µs after the power-up release, two clocks in the synchroniser and one in the wait. The release after the request drops comes 30 to 60 µs later than t_ready on the ramp bench's power-up (the reset driver's table). On a copy with the test tap switch wired to the normal tap, so that trip_test no longer moves the trip, the request rose after the power-up release as before, the flag never fell and pass read 0 (`signoff sim` at tt and ss_cold, outside CI). We did not make that a planted fault of the configuration, because each selftest run costs 3 to 4 minutes a corner, and seqsim's early_dead_tap case holds the same sequence on the model.
 

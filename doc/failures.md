@@ -73,7 +73,7 @@ where it was a bench of the project.
 ## Third release: comparator headroom and trip sigma
 
 - **Input pair headroom at ff, 70 C and 1.1 V.** The crossings run read 46.8 mV of source-drain voltage on the comparator pair against the 50 mV that the crossings configuration asks, because the latch's source resistors lift its nodes by about 70 mV. With the resistors at 0.8, 0.6 and 0.4 of their length, `lowhold` at that crossing read 58.6, 74.7 and 94.5 mV (schematic). At 0.8 the hysteresis under mismatch moved up, to 39.7 to 56.3 mV at tt and 32.7 to 46.7 mV at ff_hot (ramp, 30 samples each, extracted core), and 58.0 mV at one ss_cold sample, which is too close to 60 mV. Lowering the cross-coupled ratio from 1.17 to 1.16 with the resistors at 0.8 re-centred it at 35.9 to 52.0 mV at tt and 28.7 to 42.4 mV at ff_hot, with the pair at 58.6 mV. That is the design now.
-- **Falling trip sigma against the 12 mV stretch goal.** Three designs have been run with 30 samples at tt: the plain weak-inversion latch of the first release gave 16.1 mV, the degenerated latch of the second release 13.5 mV (extracted core), and the same latch with the input pair doubled to 800 um2 a side 14.1 mV (schematic, resistors at 0.8), so a larger pair alone buys nothing measurable in 30 samples. By hand the pair is 0.55 mV of the 1.09 mV at the comparator input, and the largest term is vref's share of the PTAT current spread (about 0.6 mV, 9.5% current sigma times 6.6 mV per e-fold). Reaching 12 mV would need a larger PTAT core and a larger pair together, which means redrawing two of the three core cells. The goal is left open.
+- **Falling trip sigma against the 12 mV stretch goal.** Three designs have been run with 30 samples at tt: the plain weak-inversion latch of the first release gave 16.1 mV, the degenerated latch of the second release 13.5 mV (extracted core), and the same latch with the input pair doubled to 800 um2 a side 14.1 mV (schematic, resistors at 0.8), so a larger pair alone buys nothing measurable in 30 samples. By hand each pair device is 0.55 mV, so the pair's offset is 0.77 mV, the largest term on paper, ahead of vref's share of the PTAT current spread (about 0.6 mV, 9.5% current sigma times 6.6 mV per e-fold). The doubled pair should then have brought the sigma near 11.7 mV, but it read 14.1 mV, and a sigma from 30 samples is itself uncertain by about 13%. These runs do not settle which term dominates. Reaching 12 mV would need a larger PTAT core and a larger pair together, which means redrawing two of the three core cells. The goal is left open.
 
 ## Third release: self-test sequencer
 
@@ -83,3 +83,29 @@ where it was a bench of the project.
 ## Third release: self-test bench
 
 - **Self-test run 70% slower than needed.** ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), whatever `.option trtol` says. The first 200 µs of the bench took 36 s at tt that way and 21 s with trtol at 7. The deck now sets `xtrtol=7` in its control block, the value that every other bench runs with, and the figures at tt moved by less than 0.1 µs.
+
+## Fourth release: static trips
+
+- **Hysteresis read on the walk held the comparator's regeneration lag.** The ramp bench walked through the trips at 0.03 V/ms and read 42 to 44 mV of hysteresis at tt and ss_cold and 33 mV at ff_hot. The first settled searches on the same comparator read 34.5, 35.3 and 27.9 mV, and the lowest ff_hot sample 22.0 mV against 28.7 mV on the walk. The ramp bench now searches for the static trips, and the cross-coupled ratio went from 1.16 to 1.1725, with the divider's bottom leg 0.18% shorter, to centre the static hysteresis.
+- **A stop that never came.** ngspice meets `stop when time = X` only when a time point lies within 3 ulp of X. One trial of a ss_cold sample missed it, the transient ran on to its 0.3 s end, and the next `resume` started a new run without the search's vectors. Every stop is now `time > X`, and the transient ends at 80 ms, so a missed stop fails within seconds.
+- **Trial end times rounded.** `echo` prints a vector with six digits, so the end of a trial that stopped on its flip was written before the flip's own sample, and the trial read as held. The deck writes the trials with `print` at ten digits, and the measurement also judges the interpolated value at the trial's end.
+- **Divider in a false state.** Three search runs ended in a state that ngspice kept for the rest of the run: with 5 us steps, a comparator flip during a hold at ff_hot and 70 C put vtap and vref near −0.7 V; with 2 us steps and a behavioural sum for the supply, the power-up of ss_cold sample 9 sent 7 mA back into the supply; with 2 us steps and a linear source, the same sample's top leg sat at 5.7 MV and −2.4 kV. The kit's res_xhigh_po body resistance falls with the voltage across it and turns negative above about 2 kV across a 310 um segment, so such a state solves the equations. The steps are held to 1 us, which gave no such run in 99 (three corners and 90 samples). Each of the three was refused by the search's own checks, a held level that did not settle or a flag that never released.
+- **A negative timer from long steps.** With 20 us steps the comparator's edge on a re-arm fell inside one step, and the timer node read −0.13 V, which lengthened the next t_ready by 20%. At 0.5 us the timer stays at 0 V. This was a numerical effect of the same long steps.
+- **Releases after the power-up are slower.** The flag check holds every release to the run's own power-up t_ready plus 50 us. The searches release the flag many times, and each release after the power-up takes 6 to 9% longer. In a scratch deck at tt and 0 C the timer ramped at 2.43 V/ms during the power-up and at 2.26 V/ms after a re-arm, with pbias and the mirror's inner node at the same voltages, and we have not found the cause. A release at 1.95 V took 13% longer, because the trigger's thresholds rise with vmem, so the bench now releases at 1.8 V and then rises to 1.95 V. At ss_cold the margin is a few microseconds: mismatch sample 11 releases 2.1 us late on its first re-arm. No row judges the errors of a mismatch sample, and the miss is on the pending list.
+
+## Fourth release: restart after a brown-out
+
+- **No restart after a sag.** A sag from 1.8 V to 0.6 to 0.8 V held 2 ms with 10 us edges left the start-up leg's sense node at the low supply, so on the return the kick rose only to 0.1 to 0.4 V and the core restarted from its own leakage. The flag released 1.4 ms after the return at ff_hot and had not released 5.7 ms later at ss_cold. The leg now clears sense on a supply loss and kicks again on the return (see the PTAT source).
+- **A fixed weak sink does not fit.** The copies of a collapsed core still carry 0.5 to 1 nA at 1.8 V, while the running copies give 25 to 43 nA at 1.1 V. A fixed sink on sense would have to stay within about 1.5 to 8 nA from 1.1 to 1.95 V at all three corners, and no single long device does that (0.74 to 0.88 uA with its gate at vdd, under 1 pA at ss with its gate at vss). We built a detector of supply loss instead.
+- **Raising the kick threshold alone.** A kick inverter that switches 0.6 to 0.8 V below vdd fixed the 10 us returns. A 1 ms return left the core collapsed (2.2 ms release at ss), because the collapsed copies kept sense up with the supply, and a return to only 1.1 V failed at ss and tt. The sense capacitor grew to 16 × 16 um and the supply-loss clear holds the kick on through the sag.
+- **First supply memory for the clear.** With 200 fF and a short lvt diode, the sense device and the leakers conducted together while vdd passed 1 V and drained the memory by about 0.3 V. At ff_hot the diode's 3 nA reverse leakage added to this, and the clear never fired. It now has 2 pF, a long weak lvt sense device and six leakers.
+- **Kick driven straight from the memory.** The kick node could not rise above the low supply, because the lvt pull-up with its n-well at vdd conducts back into vdd, and at a 0.7 V sag the sink stack never beat the copies. The clear now empties sense through a small NMOS on a node of a few femtofarads.
+- **Held copy of the core current.** Sampling nstart through a switch gated by vdd held only a tenth of the running current, because nstart had already fallen to 0.33 V at tt when the switch opened near 1 V on a 10 us fall. Dropped.
+- **No model bin.** pfet_01v8_lvt w=0.55 l=20 stops ngspice at ff ("Pclm is not positive"). The lvt leakers are w=0.42 l=20, which runs at all three corners.
+
+## Fourth release: fast falls above the window
+
+- **Reset on a fall that stays above the window.** At ff_hot a 1 us fall from 1.95 V to 1.61 V held the flag low for 337 us. The input pair's gates coupled vtap, which has only the divider's 1.85 Mohm behind it, to vdd through their n-well and dragged it from 157 mV to −24 mV. A 57 × 57 um MIM from vtap to vss, 11.4 times the coupling, makes vtap follow r·vdd, and fastedge reads 0 edges at every corner.
+- **First capacitor size slowed the step assertion to 47 us.** A 60 × 60 um MIM, the size of the vref hold capacitors, is 8.1 pF at ss_cold with its high capacitor corner, 34% over the balance, and step read 47.3 us there in a scratch run. Sized at the ff_hot balance (57 × 57 um), step reads 44.4 us.
+- **The step assertion lost the tap's dive.** The old 5.7 to 8.6 us came largely from vtap diving under the coupling. With the tap compensated, the assertion waits for vref to recover from its own coupled dip (16 mV on the 0.5 V fall at ss_cold, with a time constant of about 25 us), which gives 18 to 44 us. A third 7.2 pF on vref gained only 2.6 us in a scratch run, because the recovery slows as the dip shrinks, so the vref hold capacitors are unchanged.
+- **The 1 V/ms trip fell by 9 to 16 mV.** The uncompensated coupling made vtap lead the supply on every fall and hid part of the comparator's regeneration lag. fall_rate now reads 1.408 V at ss_cold and 0 C, 8 mV above the limit.
