@@ -194,7 +194,7 @@ def static_figures(time, vdd, reset_n, cmp_out, fall_window, rise_window):
         if not low <= value <= high:
             raise ModelError(f"the model's {name} trip {value:.4f} V lies outside its slow walk "
                              f"from {low:.4f} to {high:.4f} V")
-    _, low_errors, follow_errors = ramp.flag_errors(time, vdd, reset_n, cmp_out, fall_v)
+    _, _, low_errors, follow_errors = ramp.flag_errors(time, vdd, reset_n, cmp_out, fall_v)
     return {"fall_v": fall_v, "rise_v": rise_v, "hyst_mv": (rise_v - fall_v) * 1e3,
             "errors": low_errors + follow_errors}
 

@@ -13,7 +13,7 @@ SETTLED = 1.79
 # The flag follows a falling comparator within the driver's gate delay
 ASSERT_ALLOW = 10e-6
 
-# A release may trail the comparator by the run's own power-up t_ready plus this
+# A release may trail the comparator by the run's own settled t_ready plus this
 RELEASE_ALLOW = 50e-6
 
 # Near the falling trip the comparator takes its regeneration time to flip. A flag that was high
@@ -157,10 +157,26 @@ def rising_trip(time, vdd, cmp_out, t_from):
     return waves.at(time, vdd, edges[0][0])
 
 
-def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
-    """Power-up t_ready, and the runs where the flag fails to follow the comparator or the supply.
+def settled_t_ready(time, vdd, reset_n, cmp_out, t_release):
+    """Delay of the first release after the power-up release, from its comparator rise, or None.
 
-    Returns (t_ready, low_errors, follow_errors).
+    The power-up release comes 6 to 10% sooner, because the timer charges faster while pbias
+    settles over the first 150 us or so.
+    """
+    for t_rise, _ in waves.cross(time, cmp_out, 0.5 * vdd, start=t_release, rising=True):
+        releases = waves.cross(time, reset_n, 0.5 * vdd, start=t_rise, rising=True)
+        falls = waves.cross(time, cmp_out, 0.5 * vdd, start=t_rise, rising=False)
+        if releases and (not falls or releases[0][0] < falls[0][0]):
+            return releases[0][0] - t_rise
+    return None
+
+
+def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
+    """t_ready at power-up and once settled, and the runs where the flag fails to follow the
+    comparator or the supply.
+
+    Returns (t_ready, t_ready_settled, low_errors, follow_errors). Every release is held to
+    the settled t_ready, or to the power-up one where there is no later release.
     """
     flag_high = waves.logic(reset_n, vdd)
     cmp_high = waves.logic(cmp_out, vdd)
@@ -172,6 +188,9 @@ def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
               if edge[0] <= t_release]
     t_cmp = max(before) if before else t_valid
     t_ready = max(t_release - max(t_cmp, t_valid), 0.0)
+    t_ready_settled = settled_t_ready(time, vdd, reset_n, cmp_out, t_release)
+    if t_ready_settled is None:
+        t_ready_settled = t_ready
 
     # Flag high well below the falling trip, either rising there or staying past the allowance
     low = valid & (vdd < fall_v - LOW_MARGIN)
@@ -187,7 +206,7 @@ def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
                         if end - start > ASSERT_ALLOW)
 
     # Flag still low t_ready plus the allowance after the comparator rose
-    deadline = t_ready + RELEASE_ALLOW
+    deadline = t_ready_settled + RELEASE_ALLOW
     for t_rise, _ in waves.cross(time, cmp_out, 0.5 * vdd, start=t_valid, rising=True):
         t_check = t_rise + deadline
         if t_check > time[-1]:
@@ -196,7 +215,7 @@ def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
         if np.all(cmp_high[window]) and np.all(valid[window]):
             if not waves.at(time, reset_n, t_check) > 0.5 * waves.at(time, vdd, t_check):
                 follow_errors += 1
-    return t_ready, low_errors, follow_errors
+    return t_ready, t_ready_settled, low_errors, follow_errors
 
 
 def measure_waves(time, vdd, reset_n, cmp_out, trials):
@@ -208,7 +227,7 @@ def measure_waves(time, vdd, reset_n, cmp_out, trials):
     fall_v, fall_flipped, fall_held = static_trip(time, vdd, reset_n, trials, "fall")
     rise_v, rise_flipped, rise_held = static_trip(time, vdd, cmp_out, trials, "rise")
 
-    t_ready, low_errors, follow_errors = flag_errors(time, vdd, reset_n, cmp_out, fall_v)
+    t_ready, t_ready_settled, low_errors, follow_errors = flag_errors(time, vdd, reset_n, cmp_out, fall_v)
     return [
         ("release_v", release_v),
         ("release_ms", (t_release - t_settle) * 1e3),
@@ -219,6 +238,7 @@ def measure_waves(time, vdd, reset_n, cmp_out, trials):
         ("fall_bracket_mv", (fall_held - fall_flipped) * 1e3),
         ("rise_bracket_mv", (rise_flipped - rise_held) * 1e3),
         ("t_ready_us", t_ready * 1e6),
+        ("t_ready_settled_us", t_ready_settled * 1e6),
         ("low_errors", low_errors),
         ("follow_errors", follow_errors),
         ("errors", low_errors + follow_errors),

@@ -58,9 +58,11 @@ def write(path, columns):
 class Detector:
     """Comparator with a regeneration charge (V s at vdd) and a flag driver, stepped in time."""
 
-    def __init__(self, fall=1.50, rise=1.54, charge=0.0, t_ready=400e-6, t_assert=2e-6, floor=0.0):
+    def __init__(self, fall=1.50, rise=1.54, charge=0.0, t_ready=400e-6, t_assert=2e-6, floor=0.0,
+                 t_ready_later=None):
         self.fall, self.rise, self.charge_needed = fall, rise, charge
         self.t_ready, self.t_assert, self.floor = t_ready, t_assert, floor
+        self.t_ready_later = t_ready if t_ready_later is None else t_ready_later
         self.high = False
         self.flag = False
         self.charge = 0.0
@@ -78,6 +80,7 @@ class Detector:
         self.low_for = 0.0 if reads_high else self.low_for + dt
         if not self.flag and self.high_for >= self.t_ready:
             self.flag = True
+            self.t_ready = self.t_ready_later
         elif self.flag and self.low_for >= self.t_assert:
             self.flag = False
         return (level if reads_high else 0.0), (level if self.flag else 0.0)

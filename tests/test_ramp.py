@@ -56,7 +56,7 @@ def test_short_t_ready_moves_no_trip():
 def test_comparator_without_headroom_releases_on_the_low_hold():
     # cmp_out reads high below 1.15 V, so the flag releases during the 1.1 V rest
     time, vdd, cmp_out, reset_n, trials = detector.search(floor=1.15)
-    assert ramp.flag_errors(time, vdd, reset_n, cmp_out, 1.50)[1:] == (1, 0)
+    assert ramp.flag_errors(time, vdd, reset_n, cmp_out, 1.50)[2:] == (1, 0)
     # and the rising search then starts with the comparator high, which the bench refuses
     with pytest.raises(waves.WaveformError, match="does not start low"):
         ramp.measure_waves(time, vdd, reset_n, cmp_out, trials)
@@ -70,14 +70,14 @@ def test_flag_may_trail_the_supply_only_for_the_regeneration_time(width, errors)
     t_trip = time[np.argmax((time > t_rest) & (vdd < 1.50))]
     t_pass = time[np.argmax((time > t_rest) & (vdd < 1.48))]
     reset_n = np.where((time >= t_trip) & (time < t_pass + width), vdd, reset_n)
-    assert ramp.flag_errors(time, vdd, reset_n, cmp_out, 1.50)[1] == errors
+    assert ramp.flag_errors(time, vdd, reset_n, cmp_out, 1.50)[2] == errors
 
 
 def test_flag_that_rises_below_the_trip_counts_at_once():
     time, vdd, cmp_out, reset_n, _ = detector.search()
     t_rest = time[np.argmax((time > 12e-3) & (vdd < 1.101))]
     glitch = (time >= t_rest) & (time < t_rest + 4e-6)
-    assert ramp.flag_errors(time, vdd, np.where(glitch, vdd, reset_n), cmp_out, 1.50)[1] == 1
+    assert ramp.flag_errors(time, vdd, np.where(glitch, vdd, reset_n), cmp_out, 1.50)[2] == 1
 
 
 def test_flag_stuck_high_after_comparator_falls():
@@ -86,17 +86,26 @@ def test_flag_stuck_high_after_comparator_falls():
     t_rest = trials[9][2] + 60e-6
     t_fall = time[np.argmax((time > t_rest) & (cmp_out < 0.5 * vdd))]
     stuck = (time >= t_fall) & (time < t_fall + 30e-6)
-    assert ramp.flag_errors(time, vdd, np.where(stuck, vdd, reset_n), cmp_out, 1.50)[2] == 1
+    assert ramp.flag_errors(time, vdd, np.where(stuck, vdd, reset_n), cmp_out, 1.50)[3] == 1
 
 
 def test_late_release_counts():
-    # 400 us at power-up, 600 us afterwards: later than t_ready plus 50 us
+    # 400 us at power-up and on the first re-arm, 600 us afterwards: later than 400 plus 50 us
     time, vdd, cmp_out, early, trials = detector.search(t_ready=400e-6)
     late = detector.driver(time, vdd, cmp_out, t_ready=600e-6)
-    reset_n = np.where(time < 2.6e-3, early, late)
-    _, low_errors, follow_errors = ramp.flag_errors(time, vdd, reset_n, cmp_out, 1.50)
+    reset_n = np.where(time < 5e-3, early, late)
+    t_ready, settled, low_errors, follow_errors = ramp.flag_errors(time, vdd, reset_n, cmp_out, 1.50)
+    assert settled == pytest.approx(400e-6, abs=3e-6)
     assert follow_errors >= 1
     assert low_errors == 0
+
+
+def test_releases_are_held_to_the_settled_t_ready():
+    # a power-up t_ready 80 us short, as the start-up leg gives, and 480 us once settled
+    result = figures(t_ready=400e-6, t_ready_later=480e-6)
+    assert result["t_ready_us"] == pytest.approx(400, abs=3)
+    assert result["t_ready_settled_us"] == pytest.approx(480, abs=3)
+    assert result["follow_errors"] == 0
 
 
 def test_release_below_rising_trip_gives_negative_margin():

@@ -93,7 +93,7 @@ The latch flips only once the overdrive past its switching point, integrated ove
 
 The ramp bench finds each static trip by successive approximation on settled levels, in one transient. Its control block sets each trial level through a 30 µs filter and holds it for 1 ms (falling) or 1.5 ms (rising), and it stops a trial early once the flag falls or the comparator rises. A falling trial starts from 1.8 V with the flag released, and after a flip the bench returns to 1.8 V and waits for the release. A rising trial starts from below with the comparator low, and after a flip the bench drops to 1.30 V. Ten halvings of 1.30 to 1.70 V (falling) and 1.34 to 1.74 V (rising) leave a bracket of 0.39 mV, and the figure is its middle. A level x past the static point flips after about Q/x, so a level 0.5 mV past flips within the 1 ms hold, and the reading lies within about 1 mV of the static point. The falling trip is read on reset_n and the rising trip on the comparator's output, because the flag releases t_ready later by design. Between the searches the supply rests 1.7 ms at 1.2 V and at 1.1 V, and the bench ends with 2.5 ms at 1.8 V, where the flag releases, and 0.5 ms at 1.95 V. `dipvane/ramp.py` reads the trials back from the deck's `trials.txt`, judges each one from the waveforms, and refuses a search that does not bracket a trip, trials that disagree, a trial that does not start on the right side, and a held level that did not settle within 0.5 mV of its target.
 
-The flag checks of the walk carry over with one change. Near the falling trip the comparator takes its regeneration time, so a flag that was high when the supply fell past the trip may stay high for up to 100 µs once the supply is 20 mV below the trip, and for any time closer than that. A flag that rises below that level is always an error, as is one that stays high longer.
+The flag checks of the walk carry over with two changes. Near the falling trip the comparator takes its regeneration time, so a flag that was high when the supply fell past the trip may stay high for up to 100 µs once the supply is 20 mV below the trip, and for any time closer than that. A flag that rises below that level is always an error, as is one that stays high longer. The searches also release the flag many times, and every release after the power-up takes 6 to 10% longer than the power-up one, because pbias is still settling for the first 150 µs or so (its gate drive is 3.5% above the settled value when the supply reaches 1.8 V). So each release is held to the run's settled t_ready, the delay of its first release after the power-up, plus 50 µs. At ss and 0 C that is 605 µs, against 552 µs at power-up.
 
 Two outside runs check the method at each corner's own temperature, on the extracted core. The first slows the approach tenfold (`--at pace=10`, which stretches the filter and every hold), and the second compares the model bench's static points, which it extrapolates from two walk rates of the comparator alone.
 
