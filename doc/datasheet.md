@@ -89,31 +89,31 @@ The falling trip sits 1.45 to 1.55 V over the corners and temperatures on a slow
 
 ## Typical curves
 
-The curves come from `make curves` on commit 0ab5575 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The supply-current sweep was run again with the idle bench itself once it reported the flag's state, in place of a copy of that deck, and gave the same figures. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
+The curves come from `make curves` on commit 781c933 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
 
 ![Trips against temperature](curve_trip_temp.png)
 
-The trips move little over temperature on the slow walk. At tt the falling trip is 1.501 to 1.503 V and the rising trip 1.543 to 1.545 V from 0 to 70 C. At ss_cold the falling trip is 1.454 to 1.456 V, and at ff_hot 1.545 to 1.552 V, where the hysteresis shrinks from 43 mV at 0 C to 35 mV at 70 C.
+The static trips move little over temperature. At tt the falling trip is 1.5045 to 1.5065 V and the rising trip 1.543 to 1.545 V from 0 to 70 C. At ss_cold the falling trip is 1.458 to 1.460 V, and at ff_hot 1.548 to 1.555 V, where the hysteresis shrinks from 40 mV at 0 C to 33 mV at 70 C.
 
 ![Falling trip against fall rate](curve_trip_rate.png)
 
-A faster fall trips lower, because the comparator needs time to regenerate near its threshold. At 1 V/ms the falling trip is 1.473 V at tt, 1.424 V at ss_cold and 1.531 V at ff_hot. At 3 V/ms and above it leaves the 1.40 to 1.60 V window at ss_cold (1.390 V at 3 V/ms, 1.334 V at 10 V/ms), and at 10 V/ms also at tt (1.395 V). The specification's trip window holds for falls up to 1 V/ms.
+A faster fall trips lower, because the comparator needs time to regenerate near its threshold (the dashed lines are the static trips). At 1 V/ms the falling trip is 1.461 V at tt, 1.408 V at ss_cold and 1.522 V at ff_hot. At 3 V/ms it leaves the 1.40 to 1.60 V window at ss_cold (1.342 V), and at 10 V/ms at every corner, where the flag asserts only once the fall has ended at 1.30 V (tt and ss_cold) or at 1.365 V (ff_hot). The specification's trip window holds for falls up to 1 V/ms, and after a fall to any level below the trip the flag asserts within 50 us (step bench).
 
 ![Shortest resetting dip against its depth](curve_immunity.png)
 
-Transient immunity at tt and 27 C, for dips from 1.8 V with 1 us edges. A dip to 1.2 to 1.45 V resets the detector once it stays at the bottom for about 3 us (2.8 to 3.1 us, found by bisection), and a dip to 1.1 V or lower resets it on its edges alone. The flag falls on the return edge, so a dip that is wide enough gives a full reset of at least t_ready.
+Transient immunity at tt and 27 C, for dips from 1.8 V with 1 us edges. A dip to 1.2 to 1.45 V resets the detector once it stays at the bottom for 12 to 45 us (found by bisection), and a dip to 1.1 V or lower resets it on its edges alone. The compensated tap follows the supply on the edges, so the comparator needs the dip's full depth for its regeneration time, and a dip shorter than that passes without a reset. A dip that is wide enough gives a full reset of at least t_ready.
 
 ![Power-up and brown-out waveforms](curve_waveforms.png)
 
-The ramp bench (top) and the dip bench (bottom) at tt and 27 C. The flag releases t_ready after the comparator reports a good supply, falls at the falling trip on the walk down, and after each dip of the dip bench stays low for at least 429 us.
+The ramp bench (top) and the dip bench (bottom) at tt and 27 C. The flag releases t_ready after the comparator reports a good supply. The ramp bench then searches for the static falling trip with settled levels, each flip followed by a return to 1.8 V, rests at 1.2 V and 1.1 V, searches for the rising trip on the comparator, and releases the flag at 1.8 V. After each dip of the dip bench the flag stays low for at least 428 us.
 
 ![Hysteresis spread under mismatch](curve_hyst_spread.png)
 
-Over 30 fixed-seed mismatch samples at tt the hysteresis has a mean of 42.5 mV and a sigma of 4.9 mV, and every sample lies within 35.9 to 52.0 mV.
+Over the curves run's own 30 fixed-seed mismatch samples at tt the static hysteresis has a mean of 40.5 mV and a sigma of 4.6 mV, and every sample lies within 31.4 to 49.0 mV. The sign-off run draws its own samples, and its figures are in the table above.
 
 ![Supply current against supply voltage](curve_supply_current.png)
 
-With test mode off the detector draws 220 nA at 1.1 V, 269 nA at 1.8 V and 281 nA at 1.95 V at tt (172 to 236 nA at ss_cold, 288 to 346 nA at ff_hot). The current steps down by 4 to 19 nA at the supply where the flag releases. Part of the step is the timer's charging current, which runs to ground through its discharge switch while the comparator reports a low supply.
+With test mode off the detector draws 220 nA at 1.1 V, 269 nA at 1.8 V and 281 nA at 1.95 V at tt (171 to 236 nA at ss_cold, 288 to 346 nA at ff_hot). The current steps down by 5 to 19 nA at the supply where the flag releases. Part of the step is the timer's charging current, which runs to ground through its discharge switch while the comparator reports a low supply.
 
 ![Test pin after test entry](curve_test_read.png)
 
