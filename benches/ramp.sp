@@ -13,7 +13,6 @@
 .param t_release=2.6m rest=1.7m release_hold=2.5m top_hold=0.5m rearm_wait=3m
 .param fall_lo=1.30 fall_hi=1.70 rise_lo=1.34 rise_hi=1.74 halvings=10
 
-.csparam tau_c={tau}
 .csparam hold_fall_c={hold_fall}
 .csparam hold_rise_c={hold_rise}
 .csparam t_release_c={t_release}
@@ -148,8 +147,8 @@ while count < halvings_c
 end
 
 * release at the nominal supply, then the top of the range
-* The timer's trigger runs from vmem, so a release at 1.95 V takes about 8% longer than the
-* power-up t_ready that the flag checks hold it to.
+* The timer's trigger runs from vmem, so a release at 1.95 V takes about 5% longer than one at
+* 1.8 V, the settled t_ready that the flag checks hold every release to.
 alter vlevel dc = 0
 let t_stop = time[length(time) - 1] + release_hold_c
 delete all

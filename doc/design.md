@@ -72,9 +72,9 @@ We came to this load because the first one, a plain weak-inversion latch of nfet
 - The sinks take half of each side's current, so the latch sees half of the pair's current difference, and a load error counts half at the input. The ratio is doubled to keep the hysteresis. The sinks' own mismatch moves both switching points together, so it adds offset but no spread.
 - The smaller latch (30 µm² a device) has less gate capacitance, so the 100 nA tail settles it quickly on a supply fall.
 
-By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 5.1 mV of static hysteresis sigma (mean 40.1 mV, `signoff sim`, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
+By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 4.6 mV of static hysteresis sigma (mean 40.5 mV, CI run on commit dfae987, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
 
-The ratio is now 1.1725, which centres the static hysteresis in its 20 to 60 mV window. With 1.16 the static hysteresis was 27.9 to 35.3 mV over the corners and temperatures, and the 90 mismatch samples at tt, ss_cold and ff_hot spread from 22.0 to 47.8 mV. With 1.1725 the corners read 33.0 to 40.4 mV and the samples 27.1 to 52.5 mV, about 7 mV inside either limit. A larger ratio also lowers the falling trip by half the added hysteresis, so the six bottom-leg lengths of the divider went down by 0.18% to hold the falling trip where it was (1.4604 V at ss and 0 C, 1.5549 V at ff and 70 C). The falling trip's margins are then alike at both ends: the highest ff_hot sample trips at 1.592 V, and the 1 V/ms fall at ss and 0 C trips at 1.41 V (fallrate, see the Divider section).
+The ratio is now 1.1725, which centres the static hysteresis in its 20 to 60 mV window. With 1.16 the static hysteresis was 27.9 to 35.3 mV over the corners and temperatures, and the 90 mismatch samples at tt, ss_cold and ff_hot spread from 22.0 to 47.8 mV. With 1.1725 the corners read 33.0 to 40.4 mV and the samples 27.1 to 52.5 mV, about 7 mV inside either limit (`signoff sim` of the ramp bench, the first with the old ratio on the benches of commit 0408d15, the second on that commit). The CI run on commit dfae987 drew other samples, because the new start-up leg added devices to the netlist and so shifted the order of the mismatch draws, and read 25.2 to 49.8 mV. A larger ratio also lowers the falling trip by half the added hysteresis, so the six bottom-leg lengths of the divider went down by 0.18% to hold the falling trip where it was (1.4604 V at ss and 0 C, 1.5549 V at ff and 70 C). The falling trip's margins are then alike at both ends: the highest ff_hot sample tripped at 1.592 V in the run on commit 0408d15 (1.573 V with the CI run's samples), and the 1 V/ms fall at ss and 0 C trips at 1.408 V (fallrate, see the Divider section).
 
 The comparator's budgets at the input follow from the ratio:
 
@@ -107,13 +107,15 @@ The tenfold slower approach moves no trip by more than one bracket (0.4 mV), wel
 
 ## Reset driver
 
-A timer capacitor (34 × 34 µm MIM) is charged by half a unit copy (5 nA) and emptied at once while `cmp_out` is low. A Schmitt trigger on the timer gives `ready`, and the output gate forms reset_n = cmp_out AND ready through a push-pull inverter. If the bias never starts, the timer current is zero and the flag stays low. t_ready on the ramp bench's power-up:
+A timer capacitor (34 × 34 µm MIM) is charged by half a unit copy (5 nA) and emptied at once while `cmp_out` is low. A Schmitt trigger on the timer gives `ready`, and the output gate forms reset_n = cmp_out AND ready through a push-pull inverter. If the bias never starts, the timer current is zero and the flag stays low. t_ready on the ramp bench, at its power-up and settled (its first release after the power-up), from the CI run on commit dfae987:
 
 | Corner | 0 C | 27 C | 70 C |
 | --- | --- | --- | --- |
-| tt | 473 µs | 447 µs | 409 µs |
-| ss | 559 µs | 528 µs | 490 µs |
-| ff | 394 µs | 369 µs | 332 µs |
+| tt | 470 and 510 µs | 441 and 473 µs | 403 and 427 µs |
+| ss | 552 and 605 µs | 520 and 560 µs | 482 and 511 µs |
+| ff | 395 and 429 µs | 367 and 394 µs | 327 and 348 µs |
+
+The power-up t_ready is 6 to 10% shorter, because the timer charges faster while pbias settles (see Static trips).
 
 The supply-loss clear keeps the timer empty through a fast dip. A node `vmem` holds the highest recent supply through a diode whose n-well is `vmem` itself, so it cannot discharge back into vdd. When vdd falls about a threshold below `vmem`, a sense PMOS powered from `vmem` turns on an NMOS that empties the timer, without pbias or cmp_out. Four long leakers let `vmem` follow slow supply changes.
 

@@ -73,7 +73,7 @@ where it was a bench of the project.
 ## Third release: comparator headroom and trip sigma
 
 - **Input pair headroom at ff, 70 C and 1.1 V.** The crossings run read 46.8 mV of source-drain voltage on the comparator pair against the 50 mV that the crossings configuration asks, because the latch's source resistors lift its nodes by about 70 mV. With the resistors at 0.8, 0.6 and 0.4 of their length, `lowhold` at that crossing read 58.6, 74.7 and 94.5 mV (schematic). At 0.8 the hysteresis under mismatch moved up, to 39.7 to 56.3 mV at tt and 32.7 to 46.7 mV at ff_hot (ramp, 30 samples each, extracted core), and 58.0 mV at one ss_cold sample, which is too close to 60 mV. Lowering the cross-coupled ratio from 1.17 to 1.16 with the resistors at 0.8 re-centred it at 35.9 to 52.0 mV at tt and 28.7 to 42.4 mV at ff_hot, with the pair at 58.6 mV. That is the design now.
-- **Falling trip sigma against the 12 mV stretch goal.** Three designs have been run with 30 samples at tt: the plain weak-inversion latch of the first release gave 16.1 mV, the degenerated latch of the second release 13.5 mV (extracted core), and the same latch with the input pair doubled to 800 um2 a side 14.1 mV (schematic, resistors at 0.8), so a larger pair alone buys nothing measurable in 30 samples. By hand each pair device is 0.55 mV, so the pair's offset is 0.77 mV, the largest term on paper, ahead of vref's share of the PTAT current spread (about 0.6 mV, 9.5% current sigma times 6.6 mV per e-fold). The doubled pair should then have brought the sigma near 11.7 mV, but it read 14.1 mV, and a sigma from 30 samples is itself uncertain by about 13%. These runs do not settle which term dominates. Reaching 12 mV would need a larger PTAT core and a larger pair together, which means redrawing two of the three core cells. The goal is left open.
+- **Falling trip sigma against the 12 mV stretch goal.** Three designs have been run with 30 samples at tt: the plain weak-inversion latch of the first release gave 16.1 mV, the degenerated latch of the second release 13.5 mV (extracted core), and the same latch with the input pair doubled to 800 um2 a side 14.1 mV (schematic, resistors at 0.8), so a larger pair alone buys nothing measurable in 30 samples. By hand each pair device is 0.55 mV, so the pair's offset is 0.77 mV, the largest term on paper, ahead of vref's share of the PTAT current spread (about 0.6 mV, 9.5% current sigma times 6.6 mV per e-fold). The doubled pair should then have brought the sigma near 11.7 mV, but it read 14.1 mV, and a sigma from 30 samples is itself uncertain by about 13%. These runs do not settle which term dominates. Reaching 12 mV would need a larger PTAT core and a larger pair together, which means redrawing two of the three core cells. The goal was left open. In the fourth release the static trip sigma read 14.2 mV on commit 0408d15 and 10.2 mV in the CI run on commit dfae987, where the new start-up leg had shifted the order of the mismatch draws. The design of the comparator and the reference did not change between the two, so the spread is that of a 30-sample estimate, and we do not count the goal as settled.
 
 ## Third release: self-test sequencer
 
