@@ -16,16 +16,19 @@ def run(module, path):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("absent.txt", "missing"),
-    ("empty.txt", "empty"),
-    ("header_only.txt", "fewer than two"),
-    ("truncated.txt", "expected 4"),
-    ("garbled.txt", "not a number"),
-    ("no_cmp_out.txt", "no column 'cmp_out'"),
+@pytest.mark.parametrize("module, case, message", [
+    ("dipvane.ramp", "absent.txt", "missing"),
+    ("dipvane.ramp", "empty.txt", "empty"),
+    ("dipvane.ramp", "header_only.txt", "fewer than two"),
+    ("dipvane.ramp", "truncated.txt", "expected 4"),
+    ("dipvane.ramp", "garbled.txt", "not a number"),
+    ("dipvane.ramp", "no_cmp_out.txt", "no column 'cmp_out'"),
+    ("dipvane.fastedge", "absent.txt", "missing"),
+    ("dipvane.fastedge", "garbled.txt", "not a number"),
+    ("dipvane.fastedge", "truncated.txt", "expected 4"),
 ])
-def test_bad_waveform_fails(case, message):
-    result = run("dipvane.ramp", os.path.join(CASES, case))
+def test_bad_waveform_fails(module, case, message):
+    result = run(module, os.path.join(CASES, case))
     assert result.returncode != 0
     assert message in result.stderr
     assert "=" not in result.stdout
@@ -97,15 +100,3 @@ def test_printed_figure_read_and_refused():
         waves.printed(log, "r_test")
     with pytest.raises(waves.WaveformError, match="no 'vref ='"):
         waves.printed(log, "vref")
-
-
-@pytest.mark.parametrize("case, message", [
-    ("absent.txt", "missing"),
-    ("garbled.txt", "not a number"),
-    ("truncated.txt", "expected 4"),
-])
-def test_fastedge_bad_waveform_fails(case, message):
-    result = run("dipvane.fastedge", os.path.join(CASES, case))
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert "=" not in result.stdout
