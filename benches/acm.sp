@@ -14,7 +14,7 @@ xm1b m1_mid d1 0 0 sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps
 
 * the reference on its bias source
 vsupply vdd 0 1.8
-xsource vdd 0 pbias ptat_source
+xsource vdd 0 pbias kick ptat_source
 xref vdd 0 pbias vref ref_core
 
 .control

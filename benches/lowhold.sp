@@ -14,7 +14,16 @@ rtest_sel low test_sel 1k
 rtrip_test low trip_test 1k
 rtest_rst_n low test_rst_n 1k
 
-xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest dipvane
+* trim code 0, trim_load held low
+rtrim_load low trim_load 1k
+rtrim4 low trim4 1k
+rtrim3 low trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+
+xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest
++ trim_load trim4 trim3 trim2 trim1 trim0 dipvane
 creset reset_n 0 50f
 catest atest 0 50p
 ratest atest 0 1meg

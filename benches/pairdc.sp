@@ -8,7 +8,7 @@ Dipvane input pair offset and hysteresis, comparator on a slow input walk
 * supply, with the bias source started on a short ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
-xsource vdd 0 pbias ptat_source
+xsource vdd 0 pbias kick ptat_source
 
 * inn held at a vref-like level, inp walked up and back through it
 vinn inn_source 0 {vin}

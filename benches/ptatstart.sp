@@ -9,7 +9,7 @@ Dipvane PTAT source start-up on a supply ramp
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 1
 
-xsource vdd 0 pbias ptat_source
+xsource vdd 0 pbias kick ptat_source
 
 * Every pbias mirror of the detector: ref_core, five comparator units and the
 * timer's stacked pair, each into an NMOS diode that stands in for its stage

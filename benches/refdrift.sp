@@ -7,7 +7,7 @@ Dipvane reference drift, ref_core on ptat_source from 0 to 70 C
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
 
-xsource vdd 0 pbias ptat_source
+xsource vdd 0 pbias kick ptat_source
 xref vdd 0 pbias vref ref_core
 
 * comparator input gate on vref

@@ -33,7 +33,16 @@ aseq [clk_d test_rst_n_d test_start_d trip_test_pin_d reset_n_d]
 aout [trip_test_d test_done_d test_pass_d] [trip_drive test_done test_pass] to_pin
 rtrip_test trip_drive trip_test 1k
 
-xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest dipvane
+* trim code 0, trim_load held low
+rtrim_load low trim_load 1k
+rtrim4 low trim4 1k
+rtrim3 low trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+
+xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest
++ trim_load trim4 trim3 trim2 trim1 trim0 dipvane
 creset reset_n 0 50f
 catest atest 0 50p
 ratest atest 0 1meg

@@ -89,16 +89,7 @@ def read_trials(path):
         heading = body[first].split()
         if len(heading) != 2 or heading[0] != "trial" or heading[1] not in ("fall", "rise"):
             raise waves.WaveformError(f"{path}:{number}: not a trial heading: '{body[first]}'")
-        values = []
-        for offset, name in enumerate(TRIAL_FIELDS, start=1):
-            fields = body[first + offset].split()
-            if len(fields) != 3 or fields[0] != name or fields[1] != "=":
-                raise waves.WaveformError(f"{path}:{number + offset}: expected '{name} = value', "
-                                          f"got '{body[first + offset]}'")
-            try:
-                values.append(float(fields[2]))
-            except ValueError:
-                raise waves.WaveformError(f"{path}:{number + offset}: '{fields[2]}' is not a number") from None
+        values = waves.printed_values(path, body, first + 1, TRIAL_FIELDS)
         start, end, target = values
         if not start < end:
             raise waves.WaveformError(f"{path}:{number}: the trial ends before it starts")

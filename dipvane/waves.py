@@ -93,6 +93,23 @@ def printed(log, name):
         raise WaveformError(f"'{name} = {match.group(1)}' is not a number") from None
 
 
+def printed_values(path, lines, first, names):
+    """Values of the consecutive lines 'name = value' that ngspice's print wrote into a list file,
+    from lines[first] on. lines holds the file's lines after its heading."""
+    values = []
+    for offset, name in enumerate(names):
+        line = lines[first + offset]
+        number = first + offset + 2
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != name or fields[1] != "=":
+            raise WaveformError(f"{path}:{number}: expected '{name} = value', got '{line}'")
+        try:
+            values.append(float(fields[2]))
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: '{fields[2]}' is not a number") from None
+    return values
+
+
 def logic(signal, supply):
     """True where a digital node is above half the supply."""
     return signal > 0.5 * supply

@@ -7,11 +7,13 @@
 .include reset_driver.spice
 .include test_mux.spice
 .include test_buffer.spice
+.include trim_latch.spice
 
 .subckt dipvane vdd vss reset_n test_en test_sel trip_test test_rst_n atest
++ trim_load trim4 trim3 trim2 trim1 trim0
 
 * bias and reference
-xbias vdd vss pbias ptat_source
+xbias vdd vss pbias kick ptat_source
 xref vdd vss pbias vref ref_core
 
 * vref hold capacitor, 2 x 7.2 pF MIM to vss
@@ -28,8 +30,16 @@ xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * are 12% and 21% over, which slows the step assertion at ss_cold.
 xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57
 
+* trim code
+* The start-up leg's kick clears the latch to code 0, so the code survives every sag that the
+* bias rides through and returns to 0 after a power cycle. reset_n never clears it. The
+* divider shorts a segment whose bit is 0 in bits 0 to 3 and the 16-step segment when bit 4 is
+* 1, which makes the two's complement code 0 the untrimmed string.
+xtrim vdd vss kick trim_load trim4 trim3 trim2 trim1 trim0 code4 code3 code2 code1 code0
++ code4_b code3_b code2_b code1_b code0_b trim_latch
+
 * supply sensing
-xdivider vdd vss trip_test vtap divider
+xdivider vdd vss trip_test vtap code4 code3_b code2_b code1_b code0_b divider
 xcomparator vdd vss pbias vtap vref cmp_out comparator
 xdriver vdd vss pbias cmp_out reset_n reset_driver
 
@@ -49,5 +59,6 @@ cw_vtap vtap vss 8f
 cw_cmp cmp_out vss 5f
 cw_mux mux_out vss 5f
 cw_reset reset_n vss 5f
+cw_kick kick vss 10f
 
 .ends

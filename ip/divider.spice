@@ -1,29 +1,51 @@
-* Rail divider with normal and test taps
+* Rail divider with normal and test taps, and the trim segments above them
 
-.subckt divider vdd vss trip_test vtap
+.subckt divider vdd vss trip_test vtap short4 short3 short2 short1 short0
 
-* top leg, 22.9 Mohm
-* About 3100 um of 0.35 um poly (0.14 % sigma). It is split so that ngspice stays quick.
-xrt1 vdd t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt2 t1 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt3 t2 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt4 t3 t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt5 t4 t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt6 t5 t6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt7 t6 t7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt8 t7 t8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt9 t8 t9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
-xrt10 t9 tap_normal vss sky130_fd_pr__res_xhigh_po w=0.35 l=310
+* top leg, 20.9 Mohm
+* About 2800 um of 0.35 um poly (0.15 % sigma). It is split so that ngspice stays quick.
+xrt1 vdd t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt2 t1 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt3 t2 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt4 t3 t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt5 t4 t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt6 t5 t6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt7 t6 t7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt8 t7 t8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt9 t8 t9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt10 t9 trim_top vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+
+* trim segments, 124 kohm a step (0.5 % of the string)
+* They are twice as wide as the top leg, which halves their mismatch. The 16-step segment alone
+* would otherwise move the step across the major carry by 0.08 steps sigma.
+* Binary weights, the smallest next to the tap. A high short input shorts its segment. At code 0
+* the top level shorts the four small segments and keeps the 16-step one, so the string is the
+* untrimmed 24.8 Mohm, and each code step adds or removes one unit.
+xrs4 trim_top s4 vss sky130_fd_pr__res_xhigh_po w=0.7 l=640.05
+xrs3 s4 s3 vss sky130_fd_pr__res_xhigh_po w=0.7 l=320.03
+xrs2 s3 s2 vss sky130_fd_pr__res_xhigh_po w=0.7 l=160.03
+xrs1 s2 s1 vss sky130_fd_pr__res_xhigh_po w=0.7 l=80.01
+xrs0 s1 tap_normal vss sky130_fd_pr__res_xhigh_po w=0.7 l=39.99
+
+* trim switches
+* The segments sit 0.12 to 0.36 V above vss at the trip, so an NMOS with its gate at vdd shorts
+* its segment with 0.8 V of overdrive or more. W/L = 13 keeps each on-resistance under 1 %
+* of a step, and the lowest on-switches sit at the tap, where the overdrive is largest.
+xsw4 trim_top short4 s4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw3 s4 short3 s3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2 s3 short2 s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1 s2 short1 s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw0 s1 short0 tap_normal vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom leg, 2.01 Mohm
 * The bottom leg is drawn 1.41 um wide (0.10 % sigma against the top leg's 0.14 %), which
 * keeps the tap ratio sigma near 0.16 %. Its lengths set the tap ratios.
-xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=216.1
-xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=216.1
-xrb1 tap_test b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
-xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
-xrb3 b2 b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
-xrb4 b3 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=229.5
+xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
+xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
+xrb1 tap_test b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb3 b2 b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb4 b3 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
 
 * trip_test pull-down
 * w=0.42 l=20 stops ngspice at ss (Pclm is not positive), so the leaker is 0.55 wide.
@@ -45,6 +67,11 @@ xstp tap_test test_b vtap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * wire loads
 cw1 tap_normal vss 2f
 cw2 tap_test vss 2f
+cw_trim_top trim_top vss 1f
+cw_s4 s4 vss 1f
+cw_s3 s3 vss 1f
+cw_s2 s2 vss 1f
+cw_s1 s1 vss 1f
 cw3 test_b vss 1f
 cw4 vtap vss 3f
 

@@ -1,5 +1,5 @@
 * Start-up leg of the PTAT source
-.subckt ptat_startup vdd vss pbias nstart
+.subckt ptat_startup vdd vss pbias nstart kick
 
 * Sense node, held low by its capacitor at power-up
 * Unit copies charge it once the source runs, which ends the kick. Four of them, so that

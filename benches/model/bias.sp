@@ -7,7 +7,7 @@
 vsupply supply 0 pwl(0 0 2m 1.8 2.6m 1.8 2.61m 1.5 3.2m 1.5)
 rsupply supply vdd 1
 
-xsource vdd 0 pbias ptat_source
+xsource vdd 0 pbias kick ptat_source
 xref vdd 0 pbias vref ref_core
 
 * top-level hold capacitor on vref

@@ -28,11 +28,15 @@ vsense sense 0 pwl(0 0 100u {vcentre+span} {settle} {vcentre+span} {t_1} {vcentr
 vlow low 0 0
 rtrip_test low trip_test 1k
 
-xsource vdd 0 pbias ptat_source
+* trim code 0, as the latch holds it: the four small segments shorted
+rcode_high vdd code_high 1k
+rcode_low low code_low 1k
+
+xsource vdd 0 pbias kick ptat_source
 xref vdd 0 pbias vref ref_core
 xchold1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xchold2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xdivider sense 0 trip_test vtap divider
+xdivider sense 0 trip_test vtap code_low code_high code_high code_high code_high divider
 xcomparator vdd 0 pbias vtap vref cmp_out comparator
 xdriver vdd 0 pbias cmp_out reset_n reset_driver
 

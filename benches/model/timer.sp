@@ -14,7 +14,7 @@ vcmp drive 0 pwl(0 0 0.3m 0 0.30001m 1.8 1.2m 1.8 1.20001m 0 1.4m 0 1.40001m 1.5
 + 2.21m 1.8 2.5m 1.8 2.501m 1.6 3.0m 1.6 3.01m 1.8 3.8m 1.8 3.81m 0.6 3.9m 0.6)
 rcmp drive cmp_out 10k
 
-xsource vdd 0 pbias ptat_source
+xsource vdd 0 pbias kick ptat_source
 xdriver vdd 0 pbias cmp_out reset_n reset_driver
 creset reset_n 0 50f
 
