@@ -38,7 +38,7 @@ xsw1 s2 short1 s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsw0 s1 short0 tap_normal vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom leg, 2.01 Mohm
-* The bottom leg is drawn 1.41 um wide (0.10 % sigma against the top leg's 0.14 %), which
+* The bottom leg is drawn 1.41 um wide (0.10 % sigma against the top leg's 0.15 %), which
 * keeps the tap ratio sigma near 0.16 %. Its lengths set the tap ratios.
 xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
 xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56

@@ -16,7 +16,8 @@ xln load_b trim_load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.
 * forward one, so the pin through 1 kohm and the clear NMOS both win against it.
 * clear is the start-up leg's kick, high from the first 0.6 V of a power-up, and after any sag
 * deep enough to restart the bias, until the bias runs. The logic PMOS are lvt, l=2, so the
-* latch settles at the 0.9 V where the kick lets go at ff, and leaks 0.3 nA a device at ff, 70 C.
+* latch settles at the 0.9 V where the kick lets go at ff. The whole latch leaks 0.04 nA at tt
+* and 0.3 nA at ff, 70 C.
 
 * bit 4
 xtn4 d4 trim_load q4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
