@@ -1,5 +1,6 @@
 """Model bench: block runs for the model's parameters, the model's static trips and its step
-response, and the transistor detector's static falling trip from the ramp deck.
+response, and the transistor detector's static falling trip from the ramp deck, at code 0 and at
+one trimmed code.
 
 Runs as a sign-off command bench. The block decks in benches/model/ and the ramp deck are
 rewritten to include the run's header and cell netlist, so the drawn cells are simulated from
@@ -37,6 +38,10 @@ READ_WINDOW = 50e-6
 STATIC_RATE = 0.3
 STATIC_WINDOW = 15e-3
 WALK_RATE = 0.3e3
+
+# Trimmed code of the second agreement check, which sets bits 4, 2 and 0
+TRIM_CODE = -11
+CODE_BITS = 5
 
 
 class ModelError(Exception):
@@ -100,6 +105,43 @@ def regeneration(point_slow, point_fast, rate_slow, rate_fast, direction):
     return static, lag * lag / 2.0
 
 
+def divider(log):
+    """Tap ratios at code 0 and the trim weights, from the divider deck's output.
+
+    The trim segments sit in series above both taps, so a code bit changes the string and
+    leaves the bottom leg, and the inverse of each tap ratio moves by a fixed amount per bit.
+    TRIM_WEIGHTk is that amount for the normal tap, read with bit k set alone.
+    """
+    ratios = {"R_NORMAL": waves.printed(log, "r_normal"), "R_TEST": waves.printed(log, "r_test")}
+    for bit in range(CODE_BITS):
+        ratios[f"bit{bit}"] = waves.printed(log, f"r_bit{bit}")
+    for name, value in ratios.items():
+        if not 0.01 < value < 0.5:
+            raise ModelError(f"{name} = {value:g} is not a divider ratio")
+    params = {"R_NORMAL": ratios["R_NORMAL"], "R_TEST": ratios["R_TEST"]}
+    for bit in range(CODE_BITS):
+        params[f"TRIM_WEIGHT{bit}"] = 1.0 / ratios[f"bit{bit}"] - 1.0 / ratios["R_NORMAL"]
+    return params
+
+
+def code_bits(code):
+    """Bits 0 to 4 of a two's complement trim code."""
+    if code != int(code) or not -16 <= code <= 15:
+        raise ModelError(f"{code} is not a 5-bit two's complement code")
+    return [(int(code) >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+def code_ratio(params, code):
+    """Normal tap ratio at a trim code, from its ratio at code 0 and the weights of its set bits."""
+    inverse = 1.0 / params["R_NORMAL"]
+    for bit, value in enumerate(code_bits(code)):
+        if value:
+            inverse += params[f"TRIM_WEIGHT{bit}"]
+    if inverse <= 1.0:
+        raise ModelError(f"the weights give no tap ratio at code {code}")
+    return 1.0 / inverse
+
+
 def timer(time, vdd, cmp_out, reset_n, vmem, steps):
     """Reset driver figures from the timer deck.
 
@@ -147,12 +189,14 @@ def timer(time, vdd, cmp_out, reset_n, vmem, steps):
 # The model's static trips
 
 
-def static_points(params):
+def static_points(params, code=0):
     """Supplies at which the model's static falling and rising switching points lie."""
+    ratio = code_ratio(params, code)
+
     def supply(offset):
-        # R_NORMAL v = VREF + VREF_LINE (v - V_LINE) + offset
+        # ratio v = VREF + VREF_LINE (v - V_LINE) + offset
         return ((params["VREF"] - params["VREF_LINE"] * params["V_LINE"] + offset)
-                / (params["R_NORMAL"] - params["VREF_LINE"]))
+                / (ratio - params["VREF_LINE"]))
     return supply(params["V_FALL_IN"]), supply(params["V_RISE_IN"])
 
 
@@ -199,10 +243,11 @@ def static_figures(time, vdd, reset_n, cmp_out, fall_window, rise_window):
             "errors": low_errors + follow_errors}
 
 
-def run_static(folder, params, every=400, tick=250e-9):
-    """The model on its static profile, with the parameters already written to folder."""
-    profile, fall_window, rise_window = static_profile(*static_points(params))
-    data = run_model(folder, profile, "static", every=every, tick=tick)
+def run_static(folder, params, every=400, tick=250e-9, code=0, name="static"):
+    """The model on its static profile at a trim code, with the parameters already written to
+    folder."""
+    profile, fall_window, rise_window = static_profile(*static_points(params, code))
+    data = run_model(folder, profile, name, every=every, tick=tick, code=code)
     return static_figures(data["time"], data["vdd"], data["reset_n"], data["cmp_out"],
                           fall_window, rise_window)
 
@@ -358,9 +403,9 @@ def write_params(params, folder, corner):
             handle.write(f"{name} {params[name]:.9g}\n")
 
 
-def run_model(folder, profile, name, every=4, tick=250e-9):
-    """Run the model testbench on a profile [(t, v)] and return its waveform. tick must equal
-    the model's TICK in the folder's params.svh."""
+def run_model(folder, profile, name, every=4, tick=250e-9, code=0):
+    """Run the model testbench on a profile [(t, v)], with the trim code loaded at 200 us, and
+    return its waveform. tick must equal the model's TICK in the folder's params.svh."""
     profile_path = os.path.join(folder, name + "_profile.txt")
     with open(profile_path, "w") as handle:
         for t, v in profile:
@@ -372,7 +417,8 @@ def run_model(folder, profile, name, every=4, tick=250e-9):
                         os.path.join(ROOT, "tb", "model_tb.sv")], check=True)
     out = os.path.join(folder, name + "_model.txt")
     result = subprocess.run(["vvp", "-n", binary, f"+profile={profile_path}", f"+out={out}",
-                             f"+every={every}", f"+tick={tick:g}"], capture_output=True, text=True)
+                             f"+every={every}", f"+tick={tick:g}", f"+code={code}"],
+                            capture_output=True, text=True)
     if result.returncode != 0 or "model_tb: done" not in result.stdout:
         raise ModelError(f"model run {name} failed: {result.stdout[-300:]}{result.stderr[-300:]}")
     return waves.read(out, ["vdd", "reset_n", "cmp_out"])
@@ -394,14 +440,10 @@ def block_params(header, netlist, folder, vdd):
     data = waves.read(os.path.join(folder, "bias.txt"), ["vdd", "vref"])
     params.update(reference(data["time"], data["vdd"], data["vref"], 2.6e-3, 3.2e-3))
 
-    # divider
+    # divider and trim weights
     log = run_ngspice(with_cells(deck_text("benches", "model", "divider.sp"), header, netlist),
                       folder, "divider")
-    params["R_NORMAL"] = waves.printed(log, "r_normal")
-    params["R_TEST"] = waves.printed(log, "r_test")
-    for name in ("R_NORMAL", "R_TEST"):
-        if not 0.01 < params[name] < 0.5:
-            raise ModelError(f"{name} = {params[name]:g} is not a divider ratio")
+    params.update(divider(log))
 
     # comparator at two walk rates, centred where vtap meets vref
     centre = params["VREF"] / params["R_NORMAL"]
@@ -451,6 +493,13 @@ def main():
         # the transistors' static falling trip, from the ramp deck's searches
         run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist), folder, "ramp")
         fall_transistors = dict(ramp.measure(os.path.join(folder, "ramp.txt")))["fall_v"]
+
+        # both at the trimmed code, the deck in a folder of its own because it writes ramp.txt
+        model_trim = run_static(folder, params, code=TRIM_CODE, name="static_trim")
+        trim_folder = os.path.join(folder, "trim")
+        run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist, {"code": TRIM_CODE}),
+                    trim_folder, "ramp")
+        fall_trim_transistors = dict(ramp.measure(os.path.join(trim_folder, "ramp.txt")))["fall_v"]
     except (ModelError, waves.WaveformError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -464,6 +513,9 @@ def main():
     print(f"errors = {model_static['errors']:.6g}")
     print(f"assert_us = {model_step['assert_us']:.6g}")
     print(f"trip_err_mv = {abs(model_static['fall_v'] - fall_transistors) * 1e3:.6g}")
+    print(f"fall_trim_transistors_v = {fall_trim_transistors:.6g}")
+    print(f"fall_trim_v = {model_trim['fall_v']:.6g}")
+    print(f"trim_err_mv = {abs(model_trim['fall_v'] - fall_trim_transistors) * 1e3:.6g}")
     return 0
 
 

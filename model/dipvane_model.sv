@@ -1,13 +1,15 @@
 // Real-number model of the Dipvane brown-out detector
 //
-// The supply is divided down to the comparator's input and held against the reference. The
-// comparator flips once the input has stayed past its switching point long enough for the
-// overdrive, integrated over time, to reach its regeneration charge, so a slow walk trips a
-// little beyond the static point and a fast fall trips after a delay that shrinks with the
-// overdrive. The reset driver's timer charges for t_ready while the comparator reports a good
-// supply, and the supply-loss clear empties it once the supply has fallen V_DROP below vmem, a
-// memory of its recent peak. The defaults are the block figures of the model bench at tt on
-// commit e568370 (signoff sim, extracted core), rounded. The model testbench overrides them.
+// The supply is divided down to the comparator's input and held against the reference, through
+// a tap ratio that the trim code sets. The comparator flips once the input has stayed past its
+// switching point long enough for the overdrive, integrated over time, to reach its regeneration
+// charge, so a slow walk trips a little beyond the static point and a fast fall trips after a
+// delay that shrinks with the overdrive. The reset driver's timer charges for t_ready while the
+// comparator reports a good supply, and the supply-loss clear empties it once the supply has
+// fallen V_DROP below vmem, a memory of its recent peak. The trim latch takes the code while
+// trim_load is high and is cleared to 0 while the bias has not started, as the start-up leg's
+// kick clears it. The defaults are the block figures of the model bench at tt on the cells of
+// commit e95f3a9 (signoff sim, extracted core), rounded. The model testbench overrides them.
 
 `timescale 1ns / 1ps
 
@@ -17,16 +19,22 @@ module dipvane_model #(
     parameter real VREF_LINE = 1.229e-3,
     parameter real V_LINE = 1.5,
 
-    // divider tap ratios
-    parameter real R_NORMAL = 0.080276,
-    parameter real R_TEST = 0.054581,
+    // divider tap ratios at code 0, and the change of the normal tap's inverse ratio that each
+    // code bit makes (bit 4 shorts the 16-step segment, the others add their segments)
+    parameter real R_NORMAL = 0.080274,
+    parameter real R_TEST = 0.049770,
+    parameter real TRIM_WEIGHT4 = -0.99567,
+    parameter real TRIM_WEIGHT3 = 0.49772,
+    parameter real TRIM_WEIGHT2 = 0.24877,
+    parameter real TRIM_WEIGHT1 = 0.12424,
+    parameter real TRIM_WEIGHT0 = 0.061961,
 
     // comparator, input referred: static switching points from vref (V) and the
     // regeneration charge of the overdrive past them (V s)
-    parameter real V_FALL_IN = -1.4661e-3,
-    parameter real V_RISE_IN = 1.2520e-3,
-    parameter real Q_FALL = 4.257e-8,
-    parameter real Q_RISE = 7.110e-8,
+    parameter real V_FALL_IN = -1.4545e-3,
+    parameter real V_RISE_IN = 1.2516e-3,
+    parameter real Q_FALL = 4.197e-8,
+    parameter real Q_RISE = 7.140e-8,
 
     // bias start (V), supply-loss clear drop (V) and the relaxation of its memory (s)
     parameter real V_BIAS = 0.9486,
@@ -38,7 +46,7 @@ module dipvane_model #(
     parameter real T_READY_HIGH = 483.3e-6,
     parameter real V_READY_LOW = 1.55,
     parameter real V_READY_HIGH = 1.8,
-    parameter real T_DRIVER = 9.5e-9,
+    parameter real T_DRIVER = 9.52e-9,
 
     // test buffer settling into its load (s), not calibrated by the model bench
     parameter real TAU_ATEST = 20e-6,
@@ -52,14 +60,17 @@ module dipvane_model #(
     input logic test_sel,
     input logic trip_test,
     input logic test_rst_n,
+    input logic [4:0] trim,
+    input logic trim_load,
     output logic reset_n,
     output real atest
 );
 
   localparam real TICK_NS = TICK * 1e9;
 
-  real supply, vmem, vref, vtap, overdrive, charge, timer, t_ready;
+  real supply, vmem, vref, inverse_ratio, vtap, overdrive, charge, timer, t_ready;
   logic bias_on, supply_ok, cmp_out, ready;
+  logic [4:0] code;
 
   // test_rst_n only has its pad pull-down here; the self-test sequencer reads it
   logic unused_rst;
@@ -69,6 +80,7 @@ module dipvane_model #(
     supply = 0.0;
     vmem = 0.0;
     vref = 0.0;
+    inverse_ratio = 1.0 / R_NORMAL;
     vtap = 0.0;
     overdrive = 0.0;
     charge = 0.0;
@@ -81,6 +93,12 @@ module dipvane_model #(
     atest = 0.0;
   end
 
+  // trim latch, cleared while the start-up leg kicks
+  always_latch begin
+    if (!bias_on) code = '0;
+    else if (trim_load === 1'b1) code = trim;
+  end
+
   always #(TICK_NS) begin
     supply = vdd - vss;
     bias_on = supply > V_BIAS;
@@ -90,9 +108,13 @@ module dipvane_model #(
     else vmem = vmem + (supply - vmem) * TICK / (TAU_MEM + TICK);
     supply_ok = supply > vmem - V_DROP;
 
-    // reference and tap
+    // reference
     vref = bias_on ? VREF + VREF_LINE * (supply - V_LINE) : 0.0;
-    vtap = (trip_test === 1'b1 ? R_TEST : R_NORMAL) * supply;
+
+    // tap, with the trim segments in the string above both taps
+    inverse_ratio = 1.0 / R_NORMAL + TRIM_WEIGHT4 * code[4] + TRIM_WEIGHT3 * code[3]
+        + TRIM_WEIGHT2 * code[2] + TRIM_WEIGHT1 * code[1] + TRIM_WEIGHT0 * code[0];
+    vtap = (trip_test === 1'b1 ? R_TEST / R_NORMAL : 1.0) * supply / inverse_ratio;
 
     // comparator regeneration
     if (!bias_on) begin

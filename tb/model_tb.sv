@@ -3,7 +3,8 @@
 // +profile=FILE holds "time vdd" lines in seconds and volts. +out=FILE gets the columns that
 // the ramp measurement reads (time vdd reset_n cmp_out, logic levels as volts). A sample is
 // written every +every=N ticks and on both sides of every edge. The supply moves every
-// +tick=SECONDS, which must match the model's own TICK. The parameter overrides come from
+// +tick=SECONDS, which must match the model's own TICK. +code=N (-16 to 15, default 0) is loaded
+// into the trim latch at 200 us, as on the ramp deck. The parameter overrides come from
 // params.svh, written by the model bench.
 
 `timescale 1ns / 1ps
@@ -13,6 +14,9 @@ module model_tb;
   real vdd, atest;
   logic reset_n;
   logic low = 1'b0;
+  logic [4:0] trim = '0;
+  logic trim_load = 1'b0;
+  integer code;
 
   dipvane_model #(
       `include "params.svh"
@@ -23,6 +27,8 @@ module model_tb;
       .test_sel(low),
       .trip_test(low),
       .test_rst_n(low),
+      .trim(trim),
+      .trim_load(trim_load),
       .reset_n(reset_n),
       .atest(atest)
   );
@@ -35,6 +41,15 @@ module model_tb;
   task automatic write_sample(input real t, input real v, input logic flag, input logic cmp);
     $fwrite(out, "%.9e %.6f %.6f %.6f\n", t, v, flag === 1'b1 ? v : 0.0, cmp === 1'b1 ? v : 0.0);
   endtask
+
+  // trim code, pins at 150 us and a load pulse at 200 us
+  initial begin
+    if (!$value$plusargs("code=%d", code)) code = 0;
+    if (code < -16 || code > 15) $fatal(1, "code %0d is not a 5-bit two's complement code", code);
+    #150_000 trim = code[4:0];
+    #50_000 trim_load = 1'b1;
+    #20_000 trim_load = 1'b0;
+  end
 
   initial begin
     if (!$value$plusargs("profile=%s", profile_name)) $fatal(1, "no +profile");

@@ -34,13 +34,13 @@ module seqsim_part #(
     dipvane_model #(.T_READY_LOW(T_READY), .T_READY_HIGH(T_READY)) u_detector (
       .vdd(vdd), .vss(0.0),
       .test_en(1'b0), .test_sel(1'b0), .trip_test(detector_trip), .test_rst_n(test_rst_n),
-      .reset_n(flag), .atest(atest)
+      .trim(5'b0), .trim_load(1'b0), .reset_n(flag), .atest(atest)
     );
   end else begin : g_typical
     dipvane_model u_detector (
       .vdd(vdd), .vss(0.0),
       .test_en(1'b0), .test_sel(1'b0), .trip_test(detector_trip), .test_rst_n(test_rst_n),
-      .reset_n(flag), .atest(atest)
+      .trim(5'b0), .trim_load(1'b0), .reset_n(flag), .atest(atest)
     );
   end
 

@@ -1,10 +1,13 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
-from dipvane import model
+from dipvane import model, waves
 from tests import detector
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 # reference
@@ -141,6 +144,97 @@ def test_timer_memory_that_does_not_relax_fails():
         model.timer(time, vdd, cmp_out, reset_n, np.full_like(vdd, 1.7), STEPS)
 
 
+# divider and trim weights
+
+# A string of 24.85 Mohm at code 0 over a bottom leg of 2 Mohm, 0.5 % of the string a step
+STRING = 24.85e6
+BOTTOM = 2.0e6
+UNIT = 0.005 * STRING
+BIT_CODES = (1, 2, 4, 8, -16)
+
+
+def divider_log(units=None, test_share=0.62):
+    """Deck output for a divider whose bit k adds units[k] steps to the string."""
+    units = units or BIT_CODES
+    lines = [f"r_normal = {BOTTOM / STRING:.9g}", f"r_test = {test_share * BOTTOM / STRING:.9g}"]
+    lines += [f"r_bit{bit} = {BOTTOM / (STRING + UNIT * steps):.9g}" for bit, steps in enumerate(units)]
+    return "\n".join(lines) + "\n"
+
+
+def test_divider_weights_are_the_segments_over_the_bottom_leg():
+    params = model.divider(divider_log())
+    assert params["R_NORMAL"] == pytest.approx(BOTTOM / STRING, rel=1e-8)
+    assert params["R_TEST"] == pytest.approx(0.62 * BOTTOM / STRING, rel=1e-8)
+    for bit, steps in enumerate(BIT_CODES):
+        assert params[f"TRIM_WEIGHT{bit}"] == pytest.approx(UNIT * steps / BOTTOM, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", list(range(-16, 16)))
+def test_code_ratio_known_answer_at_every_code(code):
+    params = model.divider(divider_log())
+    assert model.code_ratio(params, code) == pytest.approx(BOTTOM / (STRING + UNIT * code), rel=1e-7)
+
+
+def test_code_ratio_of_a_doubled_step():
+    params = model.divider(divider_log(units=[2 * steps for steps in BIT_CODES]))
+    assert model.code_ratio(params, -11) == pytest.approx(BOTTOM / (STRING - 22 * UNIT), rel=1e-7)
+    # one step of the doubled string is 1 % of the tap ratio
+    assert model.code_ratio(params, 0) / model.code_ratio(params, 1) == pytest.approx(1.01, abs=1e-6)
+
+
+def test_code_ratio_follows_swapped_bits():
+    # bits 2 and 3 with each other's segment, as with their switch gates swapped
+    params = model.divider(divider_log(units=(1, 2, 8, 4, -16)))
+    assert model.code_ratio(params, 4) == pytest.approx(BOTTOM / (STRING + 8 * UNIT), rel=1e-7)
+    assert model.code_ratio(params, 8) == pytest.approx(BOTTOM / (STRING + 4 * UNIT), rel=1e-7)
+    assert model.code_ratio(params, 12) == pytest.approx(BOTTOM / (STRING + 12 * UNIT), rel=1e-7)
+
+
+@pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0, 0]), (11, [1, 1, 0, 1, 0]),
+                                        (-11, [1, 0, 1, 0, 1]), (-16, [0, 0, 0, 0, 1]),
+                                        (15, [1, 1, 1, 1, 0]), (-1, [1, 1, 1, 1, 1])])
+def test_code_bits_two_s_complement(code, bits):
+    assert model.code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [16, -17, 2.5])
+def test_code_outside_five_bits_fails(code):
+    with pytest.raises(model.ModelError, match="two's complement"):
+        model.code_bits(code)
+
+
+def test_code_ratio_at_code_0_needs_no_weights():
+    assert model.code_ratio({"R_NORMAL": 0.0803}, 0) == pytest.approx(0.0803)
+
+
+def test_divider_reads_the_deck_output():
+    with open(os.path.join(CASES, "divider.log")) as handle:
+        params = model.divider(handle.read())
+    assert params["R_NORMAL"] == pytest.approx(0.0802745)
+    assert params["TRIM_WEIGHT4"] == pytest.approx(1 / 0.087248 - 1 / 0.0802745)
+    assert params["TRIM_WEIGHT0"] == pytest.approx(1 / 0.0798772 - 1 / 0.0802745)
+    # the weights read from the divider give the trip step of 0.5 %
+    for bit, steps in enumerate(BIT_CODES):
+        assert params[f"TRIM_WEIGHT{bit}"] * params["R_NORMAL"] / steps == pytest.approx(0.005, rel=0.01)
+
+
+@pytest.mark.parametrize("case, error, message", [
+    ("divider_short.log", waves.WaveformError, "no 'r_bit0 ='"),
+    ("divider_garbled.log", waves.WaveformError, "not a number"),
+    ("divider_false_op.log", model.ModelError, "not a divider ratio"),
+])
+def test_divider_bad_output_fails(case, error, message):
+    with open(os.path.join(CASES, case)) as handle:
+        text = handle.read()
+    with pytest.raises(error, match=message):
+        model.divider(text)
+
+
+def test_divider_empty_output_fails():
+    with pytest.raises(waves.WaveformError, match="no 'r_normal ='"):
+        model.divider("")
+
+
 # the model's static trips
 
 PARAMS = {"VREF": 0.1223, "VREF_LINE": 1.2e-3, "V_LINE": 1.5, "R_NORMAL": 0.0804,
@@ -154,6 +248,19 @@ def test_static_points_solve_the_tap_against_the_reference():
         assert PARAMS["R_NORMAL"] * supply - vref == pytest.approx(offset, abs=1e-9)
     # 2.8 mV of input hysteresis over a ratio of 0.0792 net of the reference's line
     assert (rise - fall) * 1e3 == pytest.approx(2.8 / (0.0804 - 0.0012), rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [-11, 11])
+def test_static_points_at_a_trimmed_code(code):
+    params = dict(PARAMS, **model.divider(divider_log()))
+    ratio = model.code_ratio(params, code)
+    fall, rise = model.static_points(params, code)
+    for supply, offset in ((fall, PARAMS["V_FALL_IN"]), (rise, PARAMS["V_RISE_IN"])):
+        vref = PARAMS["VREF"] + PARAMS["VREF_LINE"] * (supply - PARAMS["V_LINE"])
+        assert ratio * supply - vref == pytest.approx(offset, abs=1e-9)
+    # each step moves the trip by about 0.5 %, so code 11 sits about 5.6 % above code 0
+    untrimmed, _ = model.static_points(params)
+    assert fall / untrimmed - 1 == pytest.approx(code * 0.0051, abs=0.002)
 
 
 def static_waves(fall, rise, trip_fall=None, trip_rise=None):
