@@ -94,5 +94,7 @@ curves: deps
 	$(CURVES_SIM) supply --corner tt,ss_cold,ff_hot --at vdd=1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,1.95 --out $(CURVES_DIR)/supply
 	$(CURVES_SIM) dip testread --corner tt --out $(CURVES_DIR)/typical
 	$(CURVES_SIM) bufstab --corner tt,ss_cold,ff_hot --out $(CURVES_DIR)/bufstab
+	$(CURVES_SIM) ramp --corner tt,ss_cold,ff_hot --at code=-16,-8,0,8,15 --at temp=27 --samples 0 --out $(CURVES_DIR)/trim_codes
+	$(CURVES_SIM) trimsweep --corner tt,ss_cold,ff_hot --at temp=27 --samples 0 --out $(CURVES_DIR)/trimsweep
 	$(PYTHON) benches/curves/immunity.py $(CURVES_DIR)/immunity
 	$(PYTHON) doc/curves.py $(CURVES_DIR)

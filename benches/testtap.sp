@@ -15,13 +15,8 @@ rtest_sel low test_sel 1k
 rtrip_test trip_drive trip_test 1k
 rtest_rst_n low test_rst_n 1k
 
-* trim code 0, trim_load held low
-rtrim_load low trim_load 1k
-rtrim4 low trim4 1k
-rtrim3 low trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
+* trim code, where the lowest code gives the lowest test trip
+.include $ROOT/benches/trim_code.inc
 
 xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest
 + trim_load trim4 trim3 trim2 trim1 trim0 dipvane

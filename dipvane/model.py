@@ -344,12 +344,24 @@ def upper_levels(leaves, name=TOP, seen=None):
     return "\n".join(part for part in parts if part)
 
 
+def project_includes(deck_text):
+    """The deck with each '.include $ROOT/...' line replaced by that file's text, as signoff
+    inlines it in a deck bench."""
+    def text(match):
+        path = os.path.join(ROOT, match.group(1))
+        if not os.path.exists(path):
+            raise ModelError(f"the deck includes {path}, which is missing")
+        with open(path) as handle:
+            return handle.read().rstrip("\n")
+    return re.sub(r"^\.include\s+\$ROOT/(\S+)\s*$", text, deck_text, flags=re.MULTILINE | re.IGNORECASE)
+
+
 def with_cells(deck_text, header, netlist, params=None):
     """The deck with the run's header, netlist and upper levels in place of its .lib and .include
-    lines, and new values for some of its .param names."""
+    lines, its project includes inlined, and new values for some of its .param names."""
     with open(netlist) as handle:
         leaves = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
-    lines = deck_text.splitlines()
+    lines = project_includes(deck_text).splitlines()
     out = [lines[0]]
     missing = dict(params or {})
     placed = False

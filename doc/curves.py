@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dipvane import waves  # noqa: E402
+from dipvane import trimsweep, waves  # noqa: E402
 
 DOC = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -414,13 +414,35 @@ def buffer_loop(root):
     save(figure, "curve_buffer_loop.png")
 
 
+def code_trip(root):
+    """Falling trip against the trim code at 27 C: the ramp bench's static trips at a few codes,
+    and the line through code 0's trip that the trimsweep bench's tap ratios give."""
+    records, codes, label = swept(root / "trim_codes", "code", "ramp")
+
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        static = [pick(records, "curve_fall", corner, code=code, temp=27) for code in codes]
+        ratios = trimsweep.read_codes(run_folder(root / "trimsweep", "trimsweep", f"{corner}_temp_27.0")
+                                      / "codes.txt")
+        zero = static[codes.index(0.0)]
+        line = [zero * ratios[0] / ratios[code] for code in trimsweep.CODES]
+        axes.plot(trimsweep.CODES, line, "-", color=COLOURS[corner], linewidth=1,
+                  label=f"{corner}, tap ratios from code 0")
+        axes.plot(codes, static, "o", color=COLOURS[corner], label=f"{corner}, static trips")
+    axes.axhspan(1.485, 1.515, color="grey", alpha=0.2, label="trimmed window")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("falling trip at 27 C (V)")
+    finish(figure, axes, f"Falling trip against trim code, 27 C, {label}", "curve_trim_code.png",
+           fontsize=7, loc="upper left")
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: curves.py RUNS_FOLDER (build/curves after make curves)")
     root = Path(sys.argv[1])
     try:
         for curve in (trip_temperature, trip_rate, immunity, waveforms, hysteresis_spread,
-                      supply_current, test_read, buffer_loop):
+                      supply_current, test_read, buffer_loop, code_trip):
             curve(root)
     except (CurveError, waves.WaveformError) as error:
         sys.exit(f"error: {error}")

@@ -370,3 +370,18 @@ def test_with_cells_unknown_param_fails(tmp_path):
 def test_with_cells_without_includes_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no .lib or .include"):
         model.with_cells("* deck\n.end\n", *cells(tmp_path))
+
+
+def test_with_cells_inlines_project_includes(tmp_path):
+    # the trim code's .param comes from benches/trim_code.inc and still takes a new value
+    deck = BLOCK.replace(".tran", ".include $ROOT/benches/trim_code.inc\n.tran")
+    lines = model.with_cells(deck, *cells(tmp_path), {"code": -11}).splitlines()
+    assert ".param code=-11" in lines
+    assert any(line.startswith("vload load_drive 0 pwl") for line in lines)
+    assert not any("$ROOT" in line for line in lines)
+
+
+def test_with_cells_missing_project_include_fails(tmp_path):
+    deck = BLOCK.replace(".tran", ".include $ROOT/benches/absent.inc\n.tran")
+    with pytest.raises(model.ModelError, match="missing"):
+        model.with_cells(deck, *cells(tmp_path))
