@@ -74,13 +74,7 @@ def read_trials(path):
     The deck writes a 'trials' line, then for each trial a line 'trial fall' or 'trial rise'
     followed by 't_start = ...', 't_end = ...' and 'target = ...' (ngspice's print).
     """
-    if not os.path.exists(path):
-        raise waves.WaveformError(f"{path}: trial list is missing")
-    with open(path) as handle:
-        lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
-    if not lines or lines[0] != "trials":
-        raise waves.WaveformError(f"{path}: no 'trials' header")
-    body = lines[1:]
+    body = waves.list_lines(path, "trials", "trial list")
     if len(body) % 4:
         raise waves.WaveformError(f"{path}: {len(body)} lines do not make whole trials")
     trials = []

@@ -15,14 +15,7 @@ def read_codes(path):
     The deck writes a 'codes' line, then for each code the lines 'code = ...' and 'ratio = ...'
     (ngspice's print).
     """
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise waves.WaveformError(f"{path}: code list is missing") from None
-    if not lines or lines[0] != "codes":
-        raise waves.WaveformError(f"{path}: no 'codes' header")
-    body = lines[1:]
+    body = waves.list_lines(path, "codes", "code list")
     if len(body) % 2:
         raise waves.WaveformError(f"{path}: {len(body)} lines do not make whole codes")
     ratios = {}

@@ -93,6 +93,18 @@ def printed(log, name):
         raise WaveformError(f"'{name} = {match.group(1)}' is not a number") from None
 
 
+def list_lines(path, heading, what):
+    """Lines after the heading of a list file that a deck wrote with echo and print, stripped,
+    without blank lines."""
+    if not os.path.exists(path):
+        raise WaveformError(f"{path}: {what} is missing")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
+    if not lines or lines[0] != heading:
+        raise WaveformError(f"{path}: no '{heading}' header")
+    return lines[1:]
+
+
 def printed_values(path, lines, first, names):
     """Values of the consecutive lines 'name = value' that ngspice's print wrote into a list file,
     from lines[first] on. lines holds the file's lines after its heading."""

@@ -152,3 +152,114 @@ def write_trials(path, trials):
         for kind, start, end, target in trials:
             handle.write(f"trial {kind}\nt_start = {start:.10e}\nt_end = {end:.10e}\n"
                          f"target = {target:.10e}\n")
+
+
+def trim_hold(code=15, step=2e-6, tau=30e-6, halvings=7, hold_fall=0.4e-3, latch_on_flag=False,
+              code_after_cycle=0, **detector):
+    """The trimhold deck's sequence on a Detector whose trips rise by 0.5 % a code step, with a
+    trim latch that starts at 0 and that a power loss after the load sets to code_after_cycle.
+    With latch_on_flag the latch acts as a register held at 0 while the flag is low. Returns the
+    columns, the trials and the phases."""
+    part = Detector(**detector)
+    fall, rise = part.fall, part.rise
+    power = [(0.0, 0.0), (100e-6, 1.8)]
+    state = {"t": 0.0, "offset": 0.0, "target": 0.0, "latch": 0, "t_load": None}
+    rows = []
+    trials = []
+
+    def advance(duration, until=None):
+        end = state["t"] + duration
+        while state["t"] < end - step / 2:
+            t = state["t"] = state["t"] + step
+            state["offset"] += (state["target"] - state["offset"]) * (1 - np.exp(-step / tau))
+            times, volts = zip(*power)
+            level = float(np.interp(t, times, volts)) + state["offset"]
+            t_load = state["t_load"]
+            if t_load is not None and t_load <= t < t_load + 20e-6:
+                state["latch"] = code
+            if level < 0.6 and t_load is not None:
+                state["latch"] = code_after_cycle
+            if latch_on_flag and not part.flag:
+                state["latch"] = 0
+            part.fall = fall * (1 + 0.005 * state["latch"])
+            part.rise = rise * (1 + 0.005 * state["latch"])
+            cmp_out, reset_n = part.step(level, step)
+            rows.append((t, level, reset_n, cmp_out, state["latch"]))
+            if until is not None and until(cmp_out, reset_n):
+                break
+
+    def move(level, duration, until=None):
+        state["target"] = level - 1.8
+        advance(duration, until)
+
+    def released(cmp_out, reset_n):
+        return reset_n > 1.35
+
+    def asserted(cmp_out, reset_n):
+        return reset_n < 0.4
+
+    def search():
+        low, high = 1.40, 1.64
+        for _ in range(halvings):
+            target = 0.5 * (low + high)
+            start = state["t"]
+            move(target, hold_fall, asserted)
+            trials.append(("fall", start, state["t"], target))
+            if rows[-1][2] < 0.4:
+                low = target
+                move(1.8, 3e-3, released)
+                advance(50e-6)
+            else:
+                high = target
+        return 0.5 * (low + high)
+
+    advance(2.5e-3, released)
+    advance(50e-6)
+    trip = search()
+    rest = trip + 0.07
+    move(trip - 0.06, 1e-3, asserted)
+    advance(20e-6)
+
+    phases = {"code": code, "sag": 1.49, "deep": 1.1, "trip": trip, "rest": rest}
+    phases["t_rest"] = state["t"]
+    state["t_load"] = phases["t_load"] = state["t"] + 200e-6
+    move(rest, 4e-3)
+    phases["t_back"] = state["t"]
+    move(1.8, 3e-3, released)
+    advance(100e-6)
+
+    phases["t_sag"] = state["t"]
+    move(1.49, 20e-3)
+    phases["t_return"] = state["t"]
+    move(1.8, 3e-3, released)
+    advance(100e-6)
+
+    t = phases["t_deep"] = state["t"]
+    power[2:] = [(t, 1.8), (t + 10e-6, 1.1), (t + 2.01e-3, 1.1), (t + 2.02e-3, 1.8)]
+    advance(2.02e-3)
+    advance(3e-3, released)
+    advance(100e-6)
+
+    t = phases["t_cycle"] = state["t"]
+    power[2:] = [(t, 1.8), (t + 10e-6, 0.0), (t + 60e-6, 0.0), (t + 160e-6, 1.8)]
+    advance(160e-6)
+    advance(3e-3, released)
+    advance(50e-6)
+    search()
+
+    time, vdd, reset_n, cmp_out, latch = (np.array(column) for column in zip(*rows))
+    columns = {"time": time, "vdd": vdd, "reset_n": reset_n, "cmp_out": cmp_out}
+    offset = np.where(latch < 0, latch + 32, latch).astype(int)
+    for bit in range(5):
+        high = (offset >> bit) & 1 == 1
+        columns[f"code{bit}"] = np.where(high, vdd, 0.0)
+        columns[f"code{bit}_b"] = np.where(high, 0.0, vdd)
+    return columns, trials, phases
+
+
+def write_phases(path, phases):
+    """phases.txt as the trimhold deck writes it with ngspice's print."""
+    with open(path, "w") as handle:
+        handle.write("phases\n")
+        for name, value in phases.items():
+            handle.write(f"{name} = {value:.10e}\n")
