@@ -48,7 +48,8 @@ rtest_sel low test_sel 1k
 rtrip_test low trip_test 1k
 rtest_rst_n low test_rst_n 1k
 
-* trim code pins and trim_load, through 1 kohm, low until the load
+* trim code pins and trim_load through 1 kohm, low until the control block writes the load
+* into their PWLs
 .param code=15
 .param offset={code < 0 ? code + 32 : code}
 .csparam code_c={code}
