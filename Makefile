@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ramp fallrate slowup bounce fastedge step dip sag idle testread testtap selftest bufstab ptatstart refdrift
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim deps layout crossings seqsim flow records acm cosim curves
+.PHONY: test unit signoff sim deps layout crossings seqsim flow records acm cosim curves trimsamples
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,12 +19,14 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 
-# Sequencer for the selftest bench's d_cosim, compiled for Icarus under build/cosim
+# Sequencer for the selftest bench's d_cosim and the trim bench's tester, compiled for Icarus
+# under build/cosim
 COSIM_DIR := build/cosim
 cosim:
 	@command -v iverilog >/dev/null || { echo "error: iverilog is not installed" >&2; exit 1; }
 	mkdir -p $(COSIM_DIR)
 	iverilog -g2012 -o $(COSIM_DIR)/selftest.vvp tb/selftest_cosim.sv rtl/selftest.sv
+	iverilog -g2012 -o $(COSIM_DIR)/trim_tester.vvp tb/trim_tester.sv
 
 # Sign-off of every configuration: the drawn cells, then every row at every corner.
 # The pending list is printed whatever the verdict.
@@ -53,6 +55,21 @@ sim: deps layout cosim
 	  signoff sim $(CONFIG) $$bench --corner tt --out $(SIM_DIR)/$$bench || exit 1; \
 	done
 	@cat $(SIM_DIR)/*/spec/table.md
+
+# Trim search on 30 mismatch samples at ss_cold and ff_hot, outside CI, with each run's code and
+# trimmed trip. The rows at the corners' temperatures run there too.
+TRIM_SAMPLES_DIR := build/trimsamples
+TRIM_JOBS ?= 2
+trimsamples: cosim
+	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
+	@status=0; \
+	signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 -j $(TRIM_JOBS) \
+	  --out $(TRIM_SAMPLES_DIR) || status=1; \
+	for log in $(TRIM_SAMPLES_DIR)/spec/trim/*/command.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep -E '^(code|fall_v|err_mv|errors) =|^error' $$log | tr '\n' ' ')"; \
+	done; \
+	cat $(TRIM_SAMPLES_DIR)/spec/table.md; \
+	exit $$status
 
 # Sequencer testbench in Icarus and Verilator
 seqsim:

@@ -86,6 +86,14 @@ class Detector:
         return (level if reads_high else 0.0), (level if self.flag else 0.0)
 
 
+def filtered(state, step, tau):
+    """Supply at state["t"]: a 100 us power-up to 1.8 V, then a first-order approach to
+    state["target"] from state["level"], as the decks' level filters give."""
+    if state["t"] <= 100e-6:
+        return 1.8 * state["t"] / 100e-6
+    return state["level"] + (state["target"] - state["level"]) * (1 - np.exp(-step / tau))
+
+
 def search(step=2e-6, tau=30e-6, hold_fall=1e-3, hold_rise=1.5e-3, halvings=10, **detector):
     """The ramp deck's searches run on a Detector: power-up, a settled search for the falling
     trip on the flag, rests at 1.2 and 1.1 V, a search for the rising trip on the comparator,
@@ -98,10 +106,7 @@ def search(step=2e-6, tau=30e-6, hold_fall=1e-3, hold_rise=1.5e-3, halvings=10, 
         end = state["t"] + duration
         while state["t"] < end - step / 2:
             state["t"] += step
-            if state["t"] <= 100e-6:
-                state["level"] = 1.8 * state["t"] / 100e-6
-            else:
-                state["level"] += (state["target"] - state["level"]) * (1 - np.exp(-step / tau))
+            state["level"] = filtered(state, step, tau)
             cmp_out, reset_n = part.step(state["level"], step)
             rows.append((state["t"], state["level"], cmp_out, reset_n))
             if until is not None and until(cmp_out, reset_n):
@@ -152,3 +157,69 @@ def write_trials(path, trials):
         for kind, start, end, target in trials:
             handle.write(f"trial {kind}\nt_start = {start:.10e}\nt_end = {end:.10e}\n"
                          f"target = {target:.10e}\n")
+
+
+def trim_search(trip, step=2e-6, tau=30e-6, level=1.50375, hysteresis=0.04, holds=None,
+                back=250e-6, recover=1.6e-3, keep_low=False, **detector):
+    """The trim deck's tester on a Detector whose falling trip at offset code u (code + 16) is
+    trip(u). Returns the columns of trim.txt and the tester's lines as Icarus prints them.
+
+    holds gives each trial's hold in place of 1.3 ms, and keep_low keeps a bit on a low flag.
+    """
+    holds = holds or [1.3e-3] * 5
+    part = Detector(fall=trip(16), rise=trip(16) + hysteresis, **detector)
+    names = ["time", "vdd", "reset_n", "trim_load", "pin4", "pin3", "pin2", "pin1", "pin0",
+             "latch4", "latch3", "latch2", "latch1", "latch0"]
+    rows = []
+    state = {"t": 0.0, "level": 0.0, "target": 1.8, "load": 0, "pins": None, "latch": 16}
+    lines = []
+
+    def bits(offset):
+        code = offset ^ 16
+        return [(code >> bit) & 1 for bit in range(4, -1, -1)]
+
+    def advance(duration):
+        end = state["t"] + duration
+        while state["t"] < end - step / 2:
+            state["t"] += step
+            state["level"] = filtered(state, step, tau)
+            if state["load"]:
+                state["latch"] = state["pins"]
+                part.fall = trip(state["latch"])
+                part.rise = part.fall + hysteresis
+            _, reset_n = part.step(state["level"], step)
+            pins = [1.8 * bit for bit in (bits(state["pins"]) if state["pins"] is not None else [0] * 5)]
+            latch = [state["level"] * bit for bit in bits(state["latch"])]
+            rows.append([state["t"], state["level"], reset_n, 1.8 * state["load"]] + pins + latch)
+
+    def load(offset):
+        state["pins"] = offset
+        advance(10e-6)
+        state["load"] = 1
+        advance(10e-6)
+        state["load"] = 0
+        advance(10e-6)
+        state["pins"] = None
+
+    advance(2.1e-3)
+    offset = 0
+    for number, bit in enumerate(range(4, -1, -1), start=1):
+        trial = offset | (1 << bit)
+        load(trial)
+        state["target"] = level
+        advance(holds[number - 1])
+        flag = int(rows[-1][2] > 0.5 * rows[-1][1])
+        lines.append(f"trim_tester trial {number} offset {trial} read_us {state['t'] * 1e6:.3f} "
+                     f"flag {flag}")
+        state["target"] = 1.8
+        if flag != keep_low:
+            offset = trial
+            advance(back)
+        else:
+            advance(recover)
+    load(offset)
+    advance(20e-6)
+    lines.append(f"trim_tester final offset {offset} done_us {state['t'] * 1e6:.3f}")
+
+    columns = dict(zip(names, (np.array(column) for column in zip(*rows))))
+    return columns, lines
