@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dipvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ramp fallrate slowup bounce fastedge step dip sag idle testread testtap selftest bufstab ptatstart refdrift
+BENCHES := ramp fallrate slowup bounce fastedge step dip sag idle testread testtap selftest bufstab ptatstart refdrift trimsweep trimhold
 SIM_DIR := build/sim
 
 .PHONY: test unit signoff sim deps layout crossings seqsim flow records acm cosim curves trimsamples

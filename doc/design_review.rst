@@ -7,7 +7,8 @@ that now covers it. DR10 to DR12 came from a second reading of the plan, after t
 from a review of the first release with decks outside the project, and from its second and third
 releases. R14 to R16 came from a review of the third release with supply cases run outside the
 project. P1 to P5 are faults found in the plan of the trim code and the early warning before any of
-it was built, so their tests are the releases that will build it.
+it was built. The fifth release built the trim, so P1, P3 and P5 name its benches and rows; P2
+and P4 belong to the early warning, and their tests are the release that will build it.
 A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
 
 .. list-table::
@@ -243,8 +244,11 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
        comes back with a random code.
      - serious
      - A latch inside the IP, loaded by trim_load and cleared only by the IP's own supply loss.
-     - the fifth release: benches that load the code with the rail between the two trips and sag
-       to 1.49 V with the code held
+     - bench trimhold at every corner: code +15 loaded with the flag low and the rail 70 mV above
+       the untrimmed trip (row trim_rest_hold), a 20 ms sag to 1.49 V with one assertion and no
+       release (trim_sag_hold), the code held through that sag and a sag to 1.1 V and cleared by
+       a power cycle (trim_code_hold), and the untrimmed trip found again after the cycle
+       (trim_cycle_trip); idle with the code pins high and open (idd_trim_pins)
    * - P2
      - Trimming the reset adds its comparator's offset to the warning, so the warning keeps 13 to
        17 mV of sigma and its trimmed rising trip reaches 1.69 to 1.71 V.
@@ -257,7 +261,12 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
        at 0 C lands near −14 mV.
      - serious
      - Compare at 1.50 V plus half a step after a settled hold, and verify by the static trip.
-     - the fifth release, on the static search of the ramp bench
+     - bench trim: the search reads at 1.50375 V after at least 1 ms settled within 0.5 mV, which
+       ``dipvane/trim.py`` checks on the waveform, and the chosen code is verified by the ramp
+       deck's static search at the corner's own temperature on the same sample (rows trim_fall,
+       trim_hysteresis and trim_errors at every corner and at 0, 27 and 70 C, and
+       trim_fall_samples and trim_errors_samples over 30 samples at tt); ``make trimsamples``
+       for 30 samples each at ss_cold and ff_hot, outside CI
    * - P4
      - A warning comparator at half the tail reads more hysteresis on a walk (the top tt sample
        near 61 mV) and leads by only 55 us at 1 V/ms at ss.
@@ -271,4 +280,6 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - moderate
      - One transient a sample, with a tester model in d_cosim driving the code pins through
        1 kohm.
-     - the fifth release
+     - bench trim: one search transient and one ramp run a sample, with ``tb/trim_tester.sv`` in
+       d_cosim (rows trim_fall_samples and trim_errors_samples at tt in CI, ``make trimsamples``
+       at ss_cold and ff_hot)

@@ -1,8 +1,8 @@
 # Dipvane
 
-Dipvane is a nanopower brown-out detector for the always-on 1.8 V rail of a wearable patch, built on SKY130. Its active-low flag `reset_n` is held low while the rail is below 1.50 V and released a short time after the rail comes back. It runs from the rail it watches, draws about 270 nA, needs no trimming, no external reference and no clock, and has a test mode in which the production tester reads the reference on a pin and forces a trip.
+Dipvane is a nanopower brown-out detector for the always-on 1.8 V rail of a wearable patch, built on SKY130. Its active-low flag `reset_n` is held low while the rail is below 1.50 V and released a short time after the rail comes back. It runs from the rail it watches, draws about 270 nA, needs no external reference and no clock, and has a test mode in which the production tester reads the reference on a pin and forces a trip. A five-bit trim code, loaded from the SoC's fuses into a latch of the IP's own, moves the trip in steps of about 7.5 mV, and the production tester finds the code with a five-step search at 1.50 V; code 0, blank fuses, is the untrimmed detector.
 
-The rail is divided by a res_xhigh_po string and compared with a reference from a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased by a resistor-less PTAT current source. A two-stage comparator with a positive-feedback load gives the hysteresis, and a reset driver holds the flag low until the bias has started and a timer has run out. A capacitor on the divider's tap matches its resistive ratio, so a fast fall that stays above the trip does not reset the part, and the PTAT source's start-up leg kicks again after any brown-out.
+The rail is divided by a res_xhigh_po string and compared with a reference from a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased by a resistor-less PTAT current source. A two-stage comparator with a positive-feedback load gives the hysteresis, and a reset driver holds the flag low until the bias has started and a timer has run out. A capacitor on the divider's tap matches its resistive ratio, so a fast fall that stays above the trip does not reset the part, and the PTAT source's start-up leg kicks again after any brown-out. The trim segments sit in the divider above both taps, shorted by NMOS switches from the trim latch, which only the start-up leg's kick clears, so a sag that asserts reset_n keeps the code and a power cycle brings back code 0.
 
 ```
  ┌─────────────┐
@@ -14,12 +14,16 @@ The rail is divided by a res_xhigh_po string and compared with a reference from 
              └──────────┘    │     │ comparator ├──────────►│ timer, clear ├──► reset_n
              ┌──────────┐    │  ┌─►│ inp        │           └──────────────┘
  trip_test ─►│ divider  ├────┼──┤  └────────────┘
-             └──────────┘    │  │ vtap
-                             ▼  ▼
-                          ┌──────────┐  mux_out  ┌─────────────┐
- test_sel ───────────────►│ test_mux ├──────────►│ test_buffer ├──► atest
-                          └──────────┘           └──────▲──────┘
- test_en ───────────────────────────────────────────────┘
+             └────▲─────┘    │  │ vtap
+                  │          ▼  ▼
+                  │       ┌──────────┐  mux_out  ┌─────────────┐
+ test_sel ────────┼──────►│ test_mux ├──────────►│ test_buffer ├──► atest
+                  │       └──────────┘           └──────▲──────┘
+ test_en ─────────┼─────────────────────────────────────┘
+                  │ code, to the trim switches
+             ┌────┴───────┐
+ trim[4:0] ─►│ trim_latch │◄── kick from ptat_source, clears the code on a supply loss
+ trim_load ─►└────────────┘
 ```
 
 ## Results
@@ -89,13 +93,15 @@ Every one of the 30 mismatch samples holds the static hysteresis within 20 to 60
 | reset_n | output | Low while vdd is below the trip, push-pull to vdd, rated for 50 fF |
 | test_en | input | Powers the test buffer and releases atest, active high, weak pull-down |
 | test_sel | input | Mux select, 0 reads vref and 1 reads vtap, weak pull-down |
-| trip_test | input | Selects the test tap, which moves the falling trip to about 2.2 V, weak pull-down |
+| trip_test | input | Selects the test tap, which moves the falling trip to about 2.4 V at code 0 (2.2 to 2.6 V over the codes), weak pull-down |
 | atest | output | Buffered test reading into 50 pF in parallel with 1 Mohm, pulled to vss while test_en is low |
 | test_clk | input | Self-test sequencer clock from the tester, 100 kHz to 1 MHz |
 | test_rst_n | input | Asynchronous reset of the sequencer, active low, weak pull-down |
 | test_start | input | Starts a self-test while high |
 | test_done | output | The self-test has ended |
 | test_pass | output | The self-test passed, valid while test_done is high |
+| trim[4:0] | input | Trip trim code, two's complement, 0 is untrimmed, about 7.5 mV a step at 1.50 V |
+| trim_load | input | Loads trim[4:0] into the IP's own latch while high, weak pull-down; the latch is cleared by the IP's own supply loss, never by reset_n |
 
 The test inputs take 1.8 V CMOS levels. Their pull-downs draw about 3 µA each while an input is driven high. The datasheet, `doc/datasheet.md`, has the operating conditions, the electrical characteristics with their minimum, typical and maximum, the typical curves, the self-test sequence and the model's use.
 
@@ -105,8 +111,8 @@ On a fresh machine with the flow's tools on PATH, these commands cover the work:
 
 ```
 make layout     # draws the core cells into build/gds
-make sim        # installs the Python packages, draws the core, runs every bench at tt and prints their table
-make cosim      # compiles the sequencer for the selftest bench into build/cosim
+make sim        # installs the Python packages, draws the core, runs every ngspice bench but the model and trim benches at tt and prints their table
+make cosim      # compiles the sequencer for the selftest bench and the trim bench's tester into build/cosim
 make test       # layout, the sequencer, unit tests of the measurement code, then signoff run on every configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 make seqsim     # the sequencer's testbench in Icarus and Verilator
@@ -114,6 +120,7 @@ make flow       # the sequencer through the stock OpenROAD flow on sky130hd
 make records    # the model over a 1 s power-up, a 10 s discharge and 1000 brown-outs
 make acm        # the reference pair's ACM figures
 make curves     # the datasheet's typical curves, doc/curve_*.png, from runs under build/curves
+make trimsamples  # the trim search on 30 mismatch samples each at ss_cold and ff_hot, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`). It runs `signoff run` on each configuration in `signoff/`: one for each drawn core cell (kind analog, with DRC, LVS and one row on the cell) and `dipvane.toml` (kind models), which holds every row of the specification on the whole detector with the extracted core. It needs the project's sign-off tool, `signoff`, which is installed on the flow machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make test` prints at the end.

@@ -1,8 +1,8 @@
 # Dipvane brown-out detector
 
-Dipvane watches the 1.8 V always-on rail of a wearable patch on SKY130 and holds its active-low flag `reset_n` low while the rail is below 1.50 V. It runs from the rail it watches, draws about 270 nA at 1.8 V and 27 C, needs no trimming, no external reference and no clock, and releases the flag a timer delay (t_ready) after the rail comes back. A test mode lets the production tester read the reference on a pin and force a trip, and a small synthesised sequencer runs that trip test from the tester's clock and reports pass on a pin.
+Dipvane watches the 1.8 V always-on rail of a wearable patch on SKY130 and holds its active-low flag `reset_n` low while the rail is below 1.50 V. It runs from the rail it watches, draws about 270 nA at 1.8 V and 27 C, needs no external reference and no clock, and releases the flag a timer delay (t_ready) after the rail comes back. Untrimmed (code 0, blank fuses) its falling trip lies within 1.40 to 1.60 V over process, temperature and mismatch; a five-bit trim code, found by the production tester and loaded from the SoC's fuses into a latch of the IP's own, brings it within 1.485 to 1.515 V (see Trimming). A test mode lets the production tester read the reference on a pin and force a trip, and a small synthesised sequencer runs that trip test from the tester's clock and reports pass on a pin.
 
-The rail is divided down by a res_xhigh_po string and compared with a reference made by a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased from a resistor-less PTAT current source. A two-stage comparator with a degenerated positive-feedback load gives the hysteresis. A reset driver holds the flag low until the bias has started and the timer has run out, and a supply-loss clear empties the timer on a dip that is too fast for the comparator. The clear acts on a drop below the supply's recent peak, so on a slow fall only the comparator clears the timer. A capacitor on the divider's tap keeps the tap at its share of the supply on fast edges, so a fast fall that stays above the trip does not reset the part.
+The rail is divided down by a res_xhigh_po string and compared with a reference made by a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased from a resistor-less PTAT current source. A two-stage comparator with a degenerated positive-feedback load gives the hysteresis. A reset driver holds the flag low until the bias has started and the timer has run out, and a supply-loss clear empties the timer on a dip that is too fast for the comparator. The clear acts on a drop below the supply's recent peak, so on a slow fall only the comparator clears the timer. A capacitor on the divider's tap keeps the tap at its share of the supply on fast edges, so a fast fall that stays above the trip does not reset the part. The trim code shorts binary segments of the divider above both taps, and the latch that holds it is cleared only by the start-up leg's kick, that is by a supply loss deep enough to stop the bias, never by reset_n.
 
 ```
  vdd ──┬──────────────┬──────────────────────────────┬───────────────┐
@@ -19,6 +19,9 @@ The rail is divided down by a res_xhigh_po string and compared with a reference 
  │  (sequencer)  │◄── test_clk, test_rst_n, test_start, trip_test pin
  └───────┬───────┘
          └──► test_done, test_pass
+
+ trim[4:0], trim_load ──► trim_latch ──► code, to the divider's trim switches above both taps
+ kick, from ptat_source ──► trim_latch: cleared to code 0 on a supply loss, never by reset_n
 ```
 
 ## Pins
@@ -30,15 +33,17 @@ The rail is divided down by a res_xhigh_po string and compared with a reference 
 | reset_n | output | Low while vdd is below the trip, push-pull to vdd, rated for 50 fF |
 | test_en | input | Powers the test buffer and releases atest, active high, weak pull-down |
 | test_sel | input | Mux select, 0 reads vref and 1 reads vtap, weak pull-down |
-| trip_test | input | Selects the test tap directly, which moves the falling trip to about 2.2 V, weak pull-down |
+| trip_test | input | Selects the test tap directly, which moves the falling trip to about 2.4 V at code 0 (2.2 to 2.6 V over the codes), weak pull-down |
 | atest | output | Buffered test reading into 50 pF in parallel with 1 Mohm, pulled to vss while test_en is low |
 | test_clk | input | Sequencer clock from the tester, 100 kHz to 1 MHz |
 | test_rst_n | input | Asynchronous reset of the sequencer, active low, weak pull-down, so an open pin holds the sequencer in reset and its request off |
 | test_start | input | Starts a self-test while high, a level |
 | test_done | output | The self-test has ended, held until test_start falls |
 | test_pass | output | The self-test passed, valid while test_done is high |
+| trim[4:0] | input | Trip trim code, two's complement, 0 is untrimmed; each step moves the falling trip by about 0.5% (7.5 mV at 1.50 V). Read only while trim_load is high |
+| trim_load | input | Loads trim[4:0] into the IP's own latch while high, weak pull-down. The latch is cleared to code 0 by the IP's own supply loss, never by reset_n |
 
-The test inputs take 1.8 V CMOS levels. Their pull-downs are long nfet_01v8 leakers that draw a few microamps only while an input is driven high. The sequencer drives the divider's select as the trip_test pin OR its own request, and the request is gated by test_rst_n.
+The test inputs take 1.8 V CMOS levels. Their pull-downs are long nfet_01v8 leakers that draw a few microamps only while an input is driven high. The code pins have no pull-down: they meet only the latch's input switches, so while trim_load is low they draw no current, driven high, low or left open, and may sit at any level between vss and vdd. Drive them only while vdd is up, because a pin above vdd feeds the part through the switches' diffusions. The sequencer drives the divider's select as the trip_test pin OR its own request, and the request is gated by test_rst_n.
 
 ## Operating conditions
 
@@ -92,7 +97,7 @@ Every trip and hysteresis figure above is static, read on settled levels with a 
 
 ## Typical curves
 
-The curves come from `make curves` on commit 781c933 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
+The curves come from `make curves` on commit 4ccac46 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
 
 ![Trips against temperature](curve_trip_temp.png)
 
@@ -108,11 +113,11 @@ Transient immunity at tt and 27 C, for dips from 1.8 V with 1 us edges. A dip to
 
 ![Power-up and brown-out waveforms](curve_waveforms.png)
 
-The ramp bench (top) and the dip bench (bottom) at tt and 27 C. The flag releases t_ready after the comparator reports a good supply. The ramp bench then searches for the static falling trip with settled levels, each flip followed by a return to 1.8 V, rests at 1.2 V and 1.1 V, searches for the rising trip on the comparator, and releases the flag at 1.8 V. After each dip of the dip bench the flag stays low for at least 428 us.
+The ramp bench (top) and the dip bench (bottom) at tt and 27 C. The flag releases t_ready after the comparator reports a good supply. The ramp bench then searches for the static falling trip with settled levels, each flip followed by a return to 1.8 V, rests at 1.2 V and 1.1 V, searches for the rising trip on the comparator, and releases the flag at 1.8 V. After each dip of the dip bench the flag stays low for at least 427 us.
 
 ![Hysteresis spread under mismatch](curve_hyst_spread.png)
 
-Over the curves run's own 30 fixed-seed mismatch samples at tt the static hysteresis has a mean of 40.5 mV and a sigma of 4.6 mV, and every sample lies within 31.4 to 49.0 mV. The sign-off run draws its own samples, and its figures are in the table above.
+Over the curves run's own 30 fixed-seed mismatch samples at tt the static hysteresis has a mean of 39.3 mV and a sigma of 5.3 mV, and every sample lies within 28.7 to 53.3 mV. The same seed gave a mean of 40.5 mV, a sigma of 4.6 mV and 31.4 to 49.0 mV before the trim latch added devices to the netlist, which shifts the order of the mismatch draws, so the two are different draws of the same comparator. The sign-off run draws its own samples, and its figures are in the table above.
 
 ![Supply current against supply voltage](curve_supply_current.png)
 
@@ -183,13 +188,14 @@ With alpha this close to 1 the two devices run at almost the same inversion leve
 `model/dipvane_model.sv` is a real-number SystemVerilog model of the detector with the top cell's pins and vdd as a real input. It evaluates every TICK (250 ns by default). Its equations are:
 
 - vref = VREF + VREF_LINE·(vdd − V_LINE) once vdd is above V_BIAS, and the comparator output is held low below V_BIAS;
-- vtap = R_NORMAL·vdd, or R_TEST·vdd with trip_test high;
+- the trim latch takes trim[4:0] while trim_load is high and is cleared to code 0 while vdd is below V_BIAS, as the start-up leg's kick clears it;
+- vtap = vdd/(1/R_NORMAL + Σ TRIM_WEIGHTi·code[i]) with the code's bits code[4:0] (two's complement, bit 4 with a negative weight, since it shorts the 16-step segment), and the test tap scales it by R_TEST/R_NORMAL with trip_test high;
 - the comparator flips once the overdrive past its static switching point (vref + V_FALL_IN falling, vref + V_RISE_IN rising), integrated over time, reaches Q_FALL or Q_RISE, so a walk of rate s at the input trips sqrt(2·Q·s) past the static point and a step of overdrive V trips after Q/V;
 - the timer charges for t_ready, interpolated between T_READY_LOW at V_READY_LOW and T_READY_HIGH at V_READY_HIGH, while the comparator reports a good supply, and is emptied at once otherwise;
 - the supply-loss clear empties the timer and holds the flag low while vdd is more than V_DROP below vmem, a memory of the supply's peak that relaxes with TAU_MEM;
 - reset_n = cmp_out AND ready AND no clear, T_DRIVER after its inputs, and atest follows the selected node with TAU_ATEST while test_en is high.
 
-The defaults are the block figures at tt. For another corner, run the model bench (`signoff sim signoff/dipvane.toml model --corner ss_cold --out DIR`), which simulates the reference, the divider, the comparator and the reset driver through the sign-off header and netlists, writes the parameters to `params.svh` and `params.txt` in its run folder, finds the model's static trips in Icarus on slow walks through them, and compares its static falling trip with the transistors' from the ramp deck's search. `tb/model_tb.sv` shows how to drive the model from a supply profile with the generated parameters. The model does not describe the test buffer's settling (TAU_ATEST is a plain estimate), the comparator's supply sensitivity, the supply's coupling onto vref (so it asserts on the step bench's fall after 11 µs at tt where the transistors take 30 µs), or any behaviour below about 1 V beyond the bias start and the clear. Its static hysteresis reads 4 to 5 mV below the transistors', because the model bench extrapolates the static points from two walk rates.
+The defaults are the block figures at tt. For another corner, run the model bench (`signoff sim signoff/dipvane.toml model --corner ss_cold --out DIR`), which simulates the reference, the divider, the comparator and the reset driver through the sign-off header and netlists, writes the parameters to `params.svh` and `params.txt` in its run folder, finds the model's static trips in Icarus on slow walks through them, and compares its static falling trip with the transistors' from the ramp deck's search, at code 0 and at code −11. The divider deck reads the tap ratio at code 0 and at each one-hot code, and TRIM_WEIGHTi is the change of the inverse ratio that bit i makes. `tb/model_tb.sv` shows how to drive the model from a supply profile with the generated parameters. The model does not describe the test buffer's settling (TAU_ATEST is a plain estimate), the comparator's supply sensitivity, the supply's coupling onto vref (so it asserts on the step bench's fall after 11 µs at tt where the transistors take 30 µs), or any behaviour below about 1 V beyond the bias start and the clear. Its static hysteresis reads 4 to 5 mV below the transistors', because the model bench extrapolates the static points from two walk rates.
 
 ## Long records
 

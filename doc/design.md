@@ -52,7 +52,7 @@ The sense capacitor is 16 × 16 µm so that the copies of a collapsed core (0.5 
 
 ## Divider
 
-The divider is a res_xhigh_po string of about 24.8 Mohm, which draws about 73 nA at 1.8 V. The top leg is ten 0.35 µm wide segments of 310 µm (22.9 Mohm). The bottom leg is 1.41 µm wide, because it sets the ratio's mismatch, and holds the normal tap at r = 0.0803 and the test tap at 0.68·r below it. A transmission-gate pair, selected by trip_test, puts one tap onto `vtap`. With trip_test high the falling trip moves to about 2.2 V, above the 1.95 V top of the supply range. By hand from the kit's 4.64 %·µm, the ratio sigma is about 0.16 %.
+The divider is a res_xhigh_po string of about 24.8 Mohm at code 0, which draws about 73 nA at 1.8 V. The top leg is ten 0.35 µm wide segments of 283 µm, followed by the five trim segments (see Trim code), which hold 16 of their 31 units at code 0, so the string above the tap is 22.9 Mohm as in the fourth release. The bottom leg is 1.41 µm wide, because it sets the ratio's mismatch, and holds the normal tap at r = 0.0803 and the test tap at 0.62·r below it. A transmission-gate pair, selected by trip_test, puts one tap onto `vtap`. With trip_test high the falling trip moves to about 2.4 V at code 0 (the normal trip divided by 0.62), 2.2 V at code −16 and 2.6 V at code +15, so a part at 3 sigma stays above the 1.95 V top of the supply range at every code. The testtap bench checks the lowest code at every corner (row test_tap_lowest_code). By hand from the kit's 4.64 %·µm, the ratio sigma is about 0.16 %.
 
 To move the trip, scale the six bottom-leg lengths together. For a ratio r the scale is (r/(1−r)) divided by its present value, 0.0873.
 
@@ -171,11 +171,11 @@ The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) 
 | Deck | Circuit | Parameters |
 | --- | --- | --- |
 | bias | ptat_source, ref_core and the vref hold capacitor, 2 ms power-up, then 1.8 V and 1.5 V | VREF, VREF_LINE, V_BIAS |
-| divider | both taps at 1.5 V | R_NORMAL, R_TEST |
+| divider | both taps at 1.5 V, at code 0 and at each code with one bit set | R_NORMAL, R_TEST, TRIM_WEIGHT0 to TRIM_WEIGHT4 |
 | comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
 | timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
 
-The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck on the transistors and compares the two static falling trips. In `signoff sim` on commit e568370 (extracted core) they agreed within 0.72 mV at tt, 1.59 mV at ss_cold and 0.99 mV at ff_hot. The model's hysteresis reads 35.7, 35.4 and 28.5 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck on the transistors and compares the two static falling trips. In `signoff sim` on commit e568370 (extracted core) they agreed within 0.72 mV at tt, 1.59 mV at ss_cold and 0.99 mV at ff_hot. The model's hysteresis reads 35.7, 35.4 and 28.5 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (@@MODEL_TRIM@@). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
 
 ## Self-test sequencer
 
