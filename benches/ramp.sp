@@ -13,6 +13,13 @@
 .param t_release=2.6m rest=1.7m release_hold=2.5m top_hold=0.5m rearm_wait=3m
 .param fall_lo=1.30 fall_hi=1.70 rise_lo=1.34 rise_hi=1.74 halvings=10
 
+* rising=0 ends the run after the falling search, for a bench that needs only the falling trip.
+* A mismatch sample (the kit's MC_MM_SWITCH set) skips the rests and the final release, which
+* only the nominal runs' rows read, and drops to fall_lo before the rising search instead.
+.param rising=1
+.csparam rising_c={rising}
+.csparam mismatch_c={MC_MM_SWITCH}
+
 .csparam hold_fall_c={hold_fall}
 .csparam hold_rise_c={hold_rise}
 .csparam t_release_c={t_release}
@@ -104,7 +111,10 @@ while count < halvings_c
   let count = count + 1
 end
 
+if rising_c > 0.5
+
 * rests below the trip, each longer than the longest t_ready
+if mismatch_c < 0.5
 alter vlevel dc = 1.2 - $&base_c
 let t_stop = time[length(time) - 1] + rest_c
 delete all
@@ -115,6 +125,18 @@ let t_stop = t_stop + rest_c
 delete all
 stop when time > $&t_stop
 resume
+else
+alter vlevel dc = $&fall_lo_c - $&base_c
+let t_stop = time[length(time) - 1] + rearm_wait_c
+delete all
+stop when time > $&t_stop
+stop when v(xdut.cmp_out) < 0.4
+resume
+let t_stop = time[length(time) - 1] + 50u
+delete all
+stop when time > $&t_stop
+resume
+end
 
 * rising trip: each trial approaches from below with the comparator low
 let lo = rise_lo_c
@@ -153,6 +175,7 @@ end
 * release at the nominal supply, then the top of the range
 * The timer's trigger runs from vmem, so a release at 1.95 V takes about 5% longer than one at
 * 1.8 V, the settled t_ready that the flag checks hold every release to.
+if mismatch_c < 0.5
 alter vlevel dc = 0
 let t_stop = time[length(time) - 1] + release_hold_c
 delete all
@@ -163,6 +186,9 @@ let t_stop = t_stop + top_hold_c
 delete all
 stop when time > $&t_stop
 resume
+end
+
+end
 
 let vdd = v(vdd)
 let reset_n = v(reset_n)

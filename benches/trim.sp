@@ -51,8 +51,9 @@ ratest atest 0 1meg
 .tran 1u {t_end} 0 1u uic
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1. We keep the time-step control of the other benches.
-set xtrtol=7
+* XSPICE devices cut trtol to 1, and this deck keeps that. With trtol at 7, one mismatch sample
+* at tt cleared a latch bit in the 0.4 us step in which the comparator flipped, with nothing in
+* the circuit to clear it; at 1 it holds, and the search runs as fast.
 stop when v(done) > 0.5
 save v(done) v(vdd) v(reset_n) v(trim_load) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 run

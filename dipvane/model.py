@@ -491,6 +491,11 @@ def main():
             print(f"error: {tool} is not on PATH", file=sys.stderr)
             return 1
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    # --fit stops after the model's own figures, without the transistors' ramp runs
+    fit_only = sys.argv[1:] == ["--fit"]
+    if sys.argv[1:] not in ([], ["--fit"]):
+        print("usage: python3 -m dipvane.model [--fit]", file=sys.stderr)
+        return 1
 
     try:
         params = block_params(header, netlist, folder, vdd)
@@ -501,17 +506,26 @@ def main():
         step_profile, _ = supply_profile(deck_text("benches", "step.sp"), vdd)
         data = run_model(folder, step_profile, "step", every=1)
         model_step = dict(step.measure_waves(data["time"], data["vdd"], data["reset_n"]))
+        if fit_only:
+            for name in sorted(params):
+                print(f"param_{name.lower()} = {params[name]:.6g}")
+            for name in ("fall_v", "rise_v", "hyst_mv", "errors"):
+                print(f"{name} = {model_static[name]:.6g}")
+            print(f"assert_us = {model_step['assert_us']:.6g}")
+            return 0
 
-        # the transistors' static falling trip, from the ramp deck's searches
-        run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist), folder, "ramp")
-        fall_transistors = dict(ramp.measure(os.path.join(folder, "ramp.txt")))["fall_v"]
+        # the transistors' static falling trip, from the ramp deck's falling search alone
+        run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist, {"rising": 0}),
+                    folder, "ramp")
+        fall_transistors = dict(ramp.measure(os.path.join(folder, "ramp.txt"), rising=False))["fall_v"]
 
         # both at the trimmed code, the deck in a folder of its own because it writes ramp.txt
         model_trim = run_static(folder, params, code=TRIM_CODE, name="static_trim")
         trim_folder = os.path.join(folder, "trim")
-        run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist, {"code": TRIM_CODE}),
-                    trim_folder, "ramp")
-        fall_trim_transistors = dict(ramp.measure(os.path.join(trim_folder, "ramp.txt")))["fall_v"]
+        run_ngspice(with_cells(deck_text("benches", "ramp.sp"), header, netlist,
+                               {"code": TRIM_CODE, "rising": 0}), trim_folder, "ramp")
+        fall_trim_transistors = dict(ramp.measure(os.path.join(trim_folder, "ramp.txt"),
+                                                  rising=False))["fall_v"]
     except (ModelError, waves.WaveformError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -203,25 +203,32 @@ def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
     return t_ready, t_ready_settled, low_errors, follow_errors
 
 
-def measure_waves(time, vdd, reset_n, cmp_out, trials):
+def measure_waves(time, vdd, reset_n, cmp_out, trials, rising=True):
+    """Figures of a run. With rising False the deck ran only the falling search (rising=0), and
+    the figures of the rising trip are left out; a run that holds rising trials all the same, or
+    a full run without them, is refused."""
+    kinds = {trial[0] for trial in trials}
+    if rising != ("rise" in kinds):
+        raise waves.WaveformError("the run holds rising trials" if not rising
+                                  else "no rise trials")
     _, t_settle, t_release = power_up(time, vdd, reset_n)
     release_v = waves.at(time, vdd, t_release)
 
     # Static trips from the searches, the falling one on the flag and the rising one on the
     # comparator, because the flag releases t_ready later by design
     fall_v, fall_flipped, fall_held = static_trip(time, vdd, reset_n, trials, "fall")
-    rise_v, rise_flipped, rise_held = static_trip(time, vdd, cmp_out, trials, "rise")
-
     t_ready, t_ready_settled, low_errors, follow_errors = flag_errors(time, vdd, reset_n, cmp_out, fall_v)
-    return [
-        ("release_v", release_v),
-        ("release_ms", (t_release - t_settle) * 1e3),
-        ("startup_margin_mv", (release_v - rise_v) * 1e3),
-        ("fall_v", fall_v),
-        ("rise_v", rise_v),
-        ("hyst_mv", (rise_v - fall_v) * 1e3),
-        ("fall_bracket_mv", (fall_held - fall_flipped) * 1e3),
-        ("rise_bracket_mv", (rise_flipped - rise_held) * 1e3),
+    figures = [("release_v", release_v), ("release_ms", (t_release - t_settle) * 1e3)]
+    if rising:
+        rise_v, rise_flipped, rise_held = static_trip(time, vdd, cmp_out, trials, "rise")
+        figures += [("startup_margin_mv", (release_v - rise_v) * 1e3)]
+    figures += [("fall_v", fall_v)]
+    if rising:
+        figures += [("rise_v", rise_v), ("hyst_mv", (rise_v - fall_v) * 1e3)]
+    figures += [("fall_bracket_mv", (fall_held - fall_flipped) * 1e3)]
+    if rising:
+        figures += [("rise_bracket_mv", (rise_flipped - rise_held) * 1e3)]
+    return figures + [
         ("t_ready_us", t_ready * 1e6),
         ("t_ready_settled_us", t_ready_settled * 1e6),
         ("low_errors", low_errors),
@@ -230,10 +237,11 @@ def measure_waves(time, vdd, reset_n, cmp_out, trials):
     ]
 
 
-def measure(path):
+def measure(path, rising=True):
     data = waves.read(path, ["vdd", "reset_n", "cmp_out"])
     trials = read_trials(os.path.join(os.path.dirname(path), "trials.txt"))
-    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"], trials)
+    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"], trials,
+                         rising)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 """Trim bench: the production tester's search for the trim code at 27 C, then the chosen code's
-static falling trip at the corner's own temperature.
+static falling trip at the corner's own temperature, on the ramp deck's falling search alone.
 
 Runs as a sign-off command bench. The search deck and the ramp deck include the run's header and
 cell netlist, so both draw the same mismatch sample, and the search's copy of the header is set
@@ -41,8 +41,14 @@ NOMINAL = 1.79
 # that and the ramp search's bracket contradicts the reading.
 READ_LAG = 0.5e-3
 
+# The verification's falling search: a trimmed trip outside this range fails the search, as it
+# would fail the trimmed window
+VERIFY_RANGE = (1.45, 1.55)
+VERIFY_HALVINGS = 8
+
 TRIAL_LINE = re.compile(r"trim_tester trial (\S+) offset (\S+) read_us (\S+) flag (\S+)")
 FINAL_LINE = re.compile(r"trim_tester final offset (\S+) done_us (\S+)")
+NO_RELEASE_LINE = re.compile(r"trim_tester no release by (\S+) us")
 
 PINS = ["pin4", "pin3", "pin2", "pin1", "pin0"]
 LATCH = ["latch4", "latch3", "latch2", "latch1", "latch0"]
@@ -74,6 +80,9 @@ def read_tester(log):
             continue
         trial = TRIAL_LINE.fullmatch(line)
         final = FINAL_LINE.fullmatch(line)
+        if NO_RELEASE_LINE.fullmatch(line):
+            raise waves.WaveformError(f"the flag did not release within the tester's wait "
+                                      f"(after trial {len(trials)})")
         if trial:
             number = whole(trial[1], "trial number")
             if number != len(trials) + 1:
@@ -262,10 +271,14 @@ def search(header, netlist, folder):
 
 
 def verify(header, netlist, folder, code):
-    """The ramp deck's static trips at the code, at the header's temperature."""
-    deck = model.with_cells(model.deck_text("benches", "ramp.sp"), header, netlist, {"code": code})
+    """The ramp deck's static falling trip at the code, at the header's temperature, searched
+    over VERIFY_RANGE: eight halvings of 100 mV leave the ramp bench's 0.39 mV bracket."""
+    low, high = VERIFY_RANGE
+    deck = model.with_cells(model.deck_text("benches", "ramp.sp"), header, netlist,
+                            {"code": code, "rising": 0, "fall_lo": low, "fall_hi": high,
+                             "halvings": VERIFY_HALVINGS})
     model.run_ngspice(deck, folder, "ramp")
-    return dict(ramp.measure(os.path.join(folder, "ramp.txt")))
+    return dict(ramp.measure(os.path.join(folder, "ramp.txt"), rising=False))
 
 
 def main():
@@ -300,8 +313,8 @@ def main():
         print(f"trial{number}_flag = {flag}")
     print(f"settled_ms = {hold * 1e3:.6g}")
     print(f"test_ms = {t_done * 1e3:.6g}")
-    for name in ("fall_v", "rise_v", "hyst_mv", "fall_bracket_mv", "t_ready_settled_us",
-                 "low_errors", "follow_errors", "errors"):
+    for name in ("fall_v", "fall_bracket_mv", "t_ready_settled_us", "low_errors", "follow_errors",
+                 "errors"):
         print(f"{name} = {trimmed[name]:.6g}")
     print(f"err_mv = {(trimmed['fall_v'] - TARGET) * 1e3:.6g}")
     if margin is not None:

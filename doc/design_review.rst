@@ -263,10 +263,10 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - Compare at 1.50 V plus half a step after a settled hold, and verify by the static trip.
      - bench trim: the search reads at 1.50375 V after at least 1 ms settled within 0.5 mV, which
        ``dipvane/trim.py`` checks on the waveform, and the chosen code is verified by the ramp
-       deck's static search at the corner's own temperature on the same sample (rows trim_fall,
-       trim_hysteresis and trim_errors at every corner and at 0, 27 and 70 C, and
-       trim_fall_samples and trim_errors_samples over 30 samples at tt); ``make trimsamples``
-       for 30 samples each at ss_cold and ff_hot, outside CI
+       deck's static falling search at the corner's own temperature on the same sample (rows
+       trim_fall and trim_errors at every corner and at 0, 27 and 70 C, and trim_fall_samples
+       and trim_errors_samples over 30 samples at tt); ``make trimsamples`` for 30 samples each
+       at ss_cold and ff_hot, outside CI
    * - P4
      - A warning comparator at half the tail reads more hysteresis on a walk (the top tt sample
        near 61 mV) and leads by only 55 us at 1 V/ms at ss.

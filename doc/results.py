@@ -18,7 +18,8 @@ END = "<!-- end of results -->"
 
 # Benches whose decks instantiate no drawn cell, and those that are no circuit
 SCHEMATIC_ONLY = {"bufstab", "trimsweep"}
-NETLIST = {"model": "model from block runs on the extracted core", "seqsim": "logic on the model",
+NETLIST = {"model": "model from block runs on the extracted core",
+           "modelfit": "model from block runs on the extracted core", "seqsim": "logic on the model",
            "flow": "logic, routed"}
 
 # Benches that no analog corner bears on, and what they run at instead
@@ -37,7 +38,6 @@ CHARACTERISTICS = [
     ("Supply current, code pins high or open", "1.8 V, 27 C, test mode off", ["idd_trim_pins"]),
     ("Trimmed falling trip", "code from the search at 27 C, static at 0, 27 and 70 C", ["trim_fall"]),
     ("Trimmed falling trip, mismatch", "static, 30 samples at tt, each at its own code", ["trim_fall_samples"]),
-    ("Trimmed hysteresis", "static, at the chosen code", ["trim_hysteresis"]),
     ("Trim step, smallest", "adjacent codes, in nominal steps of 7.5 mV", ["trim_step_min"]),
     ("Trim step, largest", "adjacent codes, in nominal steps of 7.5 mV", ["trim_step_max"]),
     ("Trim span down", "code 0 to -16, scaled to 1.50 V", ["trim_span_down"]),

@@ -4,8 +4,9 @@
 // falling trip lies nearest the target, most significant bit first, on the offset code
 // (code + 16, 0 to 31), where the trip rises with the offset. Each trial loads its code at the
 // nominal supply, holds the supply at the read level and keeps the bit while reset_n stays
-// high. Every wait is a fixed delay, and a trial that asserted the flag waits out the longest
-// t_ready, so the test takes at most the time of five asserting trials.
+// high. After the power-up and after a trial that asserted the flag, the tester polls reset_n
+// until it releases, for at most the longest t_ready with margin, and a release that does not
+// come ends the search with a line that says so.
 
 `timescale 1us / 1ns
 
@@ -14,13 +15,16 @@ module trim_tester (
   output logic [7:0] drives
 );
 
-  // Schedule, us
+  // Schedule, us. A release is awaited for at most T_RELEASE after the power-up and
+  // T_RECOVER after a reading, polled every T_POLL, and followed by T_AFTER.
   localparam real T_RELEASE = 2100.0;
   localparam real T_PINS = 10.0;
   localparam real T_LOAD = 10.0;
   localparam real T_HOLD = 1300.0;
   localparam real T_RETURN = 250.0;
   localparam real T_RECOVER = 1600.0;
+  localparam real T_POLL = 10.0;
+  localparam real T_AFTER = 50.0;
   localparam real T_SHOW = 20.0;
 
   // One vector out, most significant bit on the first node of the instance
@@ -29,8 +33,19 @@ module trim_tester (
   assign drives = {done, drop, load, pins};
 
   logic [4:0] offset, trial;
-  logic reading;
+  logic reading, released;
   integer bit_index, number;
+  real t_wait;
+
+  // Polls the flag until it is high, for at most limit
+  task automatic await_release(input real limit);
+    t_wait = 0.0;
+    while (flag !== 1'b1 && t_wait < limit) begin
+      #T_POLL t_wait = t_wait + T_POLL;
+    end
+    released = (flag === 1'b1);
+    if (released) #T_AFTER;
+  endtask
 
   // The pins fall again once the latch holds the code, so that no pin sits above the supply
   // while the level is held.
@@ -48,9 +63,9 @@ module trim_tester (
     pins = 5'b00000;
     offset = 5'b00000;
     number = 1;
-    #T_RELEASE;
+    await_release(T_RELEASE);
 
-    for (bit_index = 4; bit_index >= 0; bit_index = bit_index - 1) begin
+    for (bit_index = 4; bit_index >= 0 && released; bit_index = bit_index - 1) begin
       trial = offset | (5'b00001 << bit_index);
       load_code(trial);
       drop = 1'b1;
@@ -63,13 +78,18 @@ module trim_tester (
         offset = trial;
         #T_RETURN;
       end else begin
-        #T_RECOVER;
+        await_release(T_RECOVER);
       end
     end
 
-    load_code(offset);
-    #T_SHOW done = 1'b1;
-    $display("trim_tester final offset %0d done_us %0.3f", offset, $realtime);
+    if (released) begin
+      load_code(offset);
+      #T_SHOW done = 1'b1;
+      $display("trim_tester final offset %0d done_us %0.3f", offset, $realtime);
+    end else begin
+      done = 1'b1;
+      $display("trim_tester no release by %0.3f us", $realtime);
+    end
   end
 
 endmodule

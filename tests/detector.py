@@ -94,10 +94,14 @@ def filtered(state, step, tau):
     return state["level"] + (state["target"] - state["level"]) * (1 - np.exp(-step / tau))
 
 
-def search(step=2e-6, tau=30e-6, hold_fall=1e-3, hold_rise=1.5e-3, halvings=10, **detector):
+def search(step=2e-6, tau=30e-6, hold_fall=1e-3, hold_rise=1.5e-3, halvings=10, rising=True,
+           mismatch=False, **detector):
     """The ramp deck's searches run on a Detector: power-up, a settled search for the falling
     trip on the flag, rests at 1.2 and 1.1 V, a search for the rising trip on the comparator,
-    then 2.5 ms at 1.8 V and 0.5 ms at 1.95 V. Returns time, vdd, cmp_out, reset_n and the trials."""
+    then 2.5 ms at 1.8 V and 0.5 ms at 1.95 V. Returns time, vdd, cmp_out, reset_n and the trials.
+
+    rising=False stops after the falling search, and mismatch=True drops to 1.30 V in place of
+    the rests and leaves out the end, as the deck does for a mismatch sample."""
     part = Detector(**detector)
     rows = []
     state = {"t": 0.0, "level": 0.0, "target": 1.8}
@@ -139,12 +143,18 @@ def search(step=2e-6, tau=30e-6, hold_fall=1e-3, hold_rise=1.5e-3, halvings=10, 
     advance(2.6e-3)
     run_search("fall", 1.30, 1.70, hold_fall, lambda cmp, flag: flag < 0.4, 1.8,
                lambda cmp, flag: flag > 1.35)
-    move(1.2, 1.7e-3)
-    move(1.1, 1.7e-3)
-    run_search("rise", 1.34, 1.74, hold_rise, lambda cmp, flag: cmp > 1.0, 1.30,
-               lambda cmp, flag: cmp < 0.4)
-    move(1.8, 2.5e-3)
-    move(1.95, 0.5e-3)
+    if rising:
+        if mismatch:
+            move(1.30, 3e-3, lambda cmp, flag: cmp < 0.4)
+            advance(50e-6)
+        else:
+            move(1.2, 1.7e-3)
+            move(1.1, 1.7e-3)
+        run_search("rise", 1.34, 1.74, hold_rise, lambda cmp, flag: cmp > 1.0, 1.30,
+                   lambda cmp, flag: cmp < 0.4)
+        if not mismatch:
+            move(1.8, 2.5e-3)
+            move(1.95, 0.5e-3)
 
     time, vdd, cmp_out, reset_n = (np.array(column) for column in zip(*rows))
     return time, vdd, cmp_out, reset_n, trials

@@ -22,6 +22,30 @@ def test_known_static_trips(fall, rise):
     assert result["errors"] == 0
 
 
+def test_falling_search_alone():
+    time, vdd, cmp_out, reset_n, trials = detector.search(fall=1.47, rise=1.51, rising=False)
+    result = dict(ramp.measure_waves(time, vdd, reset_n, cmp_out, trials, rising=False))
+    assert result["fall_v"] == pytest.approx(1.47, abs=0.3e-3)
+    assert "rise_v" not in result and "hyst_mv" not in result
+    assert result["errors"] == 0
+
+
+def test_mismatch_sample_without_rests_reads_the_same_trips():
+    result = figures(fall=1.47, rise=1.51, mismatch=True)
+    assert result["fall_v"] == pytest.approx(1.47, abs=0.3e-3)
+    assert result["rise_v"] == pytest.approx(1.51, abs=0.3e-3)
+    assert result["errors"] == 0
+
+
+def test_search_of_the_wrong_kind_fails():
+    time, vdd, cmp_out, reset_n, trials = detector.search(rising=False)
+    with pytest.raises(waves.WaveformError, match="no rise trials"):
+        ramp.measure_waves(time, vdd, reset_n, cmp_out, trials)
+    time, vdd, cmp_out, reset_n, trials = detector.search()
+    with pytest.raises(waves.WaveformError, match="holds rising trials"):
+        ramp.measure_waves(time, vdd, reset_n, cmp_out, trials, rising=False)
+
+
 def test_regeneration_charge_moves_the_trips_by_less_than_a_millivolt():
     # 5e-7 V s at vdd is about what the comparator needs, and trips 5.5 mV late at 30 V/s
     result = figures(charge=5e-7)

@@ -164,6 +164,7 @@ def test_missing_load_pulse_fails():
     ("trim_tester_unknown_flag.log", "read the flag as 'x'"),
     ("trim_tester_out_of_order.log", "trial 3 follows trial 1"),
     ("trim_tester_bad_line.log", "not understood"),
+    ("trim_tester_no_release.log", "did not release within the tester's wait"),
 ])
 def test_garbled_tester_lines_fail(case, message):
     with open(os.path.join(CASES, case)) as handle:

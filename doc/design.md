@@ -91,7 +91,7 @@ The comparator's budgets at the input follow from the ratio:
 
 The latch flips only once the overdrive past its switching point, integrated over time, reaches a regeneration charge of about 5e-7 V·s referred to vdd. A supply that moves therefore trips it beyond its static point, by about sqrt(2·Q·s) on a walk of rate s. On the 0.03 V/ms walk that the ramp bench used before, this lag was 4 mV on the falling trip and 5 mV on the rising one at tt, so the walk read 9 mV more hysteresis than the part shows on a slow supply. A battery or a regulator that loses its input moves far slower than 30 V/s, so every trip and hysteresis figure that a row judges is a static one. The fallrate bench still measures the trip at 1 V/ms on purpose.
 
-The ramp bench finds each static trip by successive approximation on settled levels, in one transient. Its control block sets each trial level through a 30 µs filter and holds it for 1 ms (falling) or 1.5 ms (rising), and it stops a trial early once the flag falls or the comparator rises. A falling trial starts from 1.8 V with the flag released, and after a flip the bench returns to 1.8 V and waits for the release. A rising trial starts from below with the comparator low, and after a flip the bench drops to 1.30 V. Ten halvings of 1.30 to 1.70 V (falling) and 1.34 to 1.74 V (rising) leave a bracket of 0.39 mV, and the figure is its middle. A level x past the static point flips after about Q/x, so a level 0.5 mV past flips within the 1 ms hold, and the reading lies within about 1 mV of the static point. The falling trip is read on reset_n and the rising trip on the comparator's output, because the flag releases t_ready later by design. Between the searches the supply rests 1.7 ms at 1.2 V and at 1.1 V, and the bench ends with 2.5 ms at 1.8 V, where the flag releases, and 0.5 ms at 1.95 V. `dipvane/ramp.py` reads the trials back from the deck's `trials.txt`, judges each one from the waveforms, and refuses a search that does not bracket a trip, trials that disagree, a trial that does not start on the right side, and a held level that did not settle within 0.5 mV of its target.
+The ramp bench finds each static trip by successive approximation on settled levels, in one transient. Its control block sets each trial level through a 30 µs filter and holds it for 1 ms (falling) or 1.5 ms (rising), and it stops a trial early once the flag falls or the comparator rises. A falling trial starts from 1.8 V with the flag released, and after a flip the bench returns to 1.8 V and waits for the release. A rising trial starts from below with the comparator low, and after a flip the bench drops to 1.30 V. Ten halvings of 1.30 to 1.70 V (falling) and 1.34 to 1.74 V (rising) leave a bracket of 0.39 mV, and the figure is its middle. A level x past the static point flips after about Q/x, so a level 0.5 mV past flips within the 1 ms hold, and the reading lies within about 1 mV of the static point. The falling trip is read on reset_n and the rising trip on the comparator's output, because the flag releases t_ready later by design. Between the searches the supply rests 1.7 ms at 1.2 V and at 1.1 V, and the bench ends with 2.5 ms at 1.8 V, where the flag releases, and 0.5 ms at 1.95 V. A mismatch sample leaves out the rests and the end, which only the nominal runs' rows read, and drops to 1.30 V before the rising search instead, so the 90 sample runs cost about a quarter less. With `rising=0` the deck ends after the falling search, for the model and trim benches, which need only the falling trip. `dipvane/ramp.py` reads the trials back from the deck's `trials.txt`, judges each one from the waveforms, and refuses a search that does not bracket a trip, trials that disagree, a trial that does not start on the right side, and a held level that did not settle within 0.5 mV of its target.
 
 The flag checks of the walk carry over with two changes. Near the falling trip the comparator takes its regeneration time, so a flag that was high when the supply fell past the trip may stay high for up to 100 µs once the supply is 20 mV below the trip, and for any time closer than that. A flag that rises below that level is always an error, as is one that stays high longer. The searches also release the flag many times, and every release after the power-up takes 6 to 10% longer than the power-up one, because pbias is still settling for the first 150 µs or so (its gate drive is 3.5% above the settled value when the supply reaches 1.8 V). So each release is held to the run's settled t_ready, the delay of its first release after the power-up, plus 50 µs. At ss and 0 C that is 605 µs, against 552 µs at power-up.
 
@@ -175,7 +175,7 @@ The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) 
 | comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
 | timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
 
-The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck on the transistors and compares the two static falling trips. In `signoff sim` on commit e568370 (extracted core) they agreed within 0.72 mV at tt, 1.59 mV at ss_cold and 0.99 mV at ff_hot. The model's hysteresis reads 35.7, 35.4 and 28.5 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (@@MODEL_TRIM@@). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck's falling search on the transistors and compares the two static falling trips. The `modelfit` bench runs the same command with `--fit`, which stops after the model's own figures; rows model_fall and model_hyst read it, so the planted divider fault reruns only the block decks and the model. In `signoff sim` on commit e568370 (extracted core) they agreed within 0.72 mV at tt, 1.59 mV at ss_cold and 0.99 mV at ff_hot. The model's hysteresis reads 35.7, 35.4 and 28.5 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (@@MODEL_TRIM@@). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
 
 ## Self-test sequencer
 
