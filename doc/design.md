@@ -60,6 +60,48 @@ The tap is compensated for the comparator's input pair, whose gates couple vtap 
 
 The MIM reads 11% low at ff_hot and 11% high at ss_cold, so we sized it at the ff_hot balance (5.7 pF), which leaves tt and ss_cold 12% and 21% over-compensated. Over-compensation makes vtap lag. On a rise that does no harm, because vref moves by only about 3.5% of the step, but it slows the assertion on a real fall. vref still dips with the supply, so the step assertion now waits for vref to recover: 29.6 µs at tt and 44.5 µs at ss_cold against 50 µs allowed, where it was 7 and 9 µs. The trip on a 1 V/ms fall is 9 to 16 mV lower than before, because the coupling no longer leads the tap, and at ss_cold and 0 C it is 1.408 V against the 1.40 V limit (step and fallrate at every corner, `signoff sim` on commit e568370).
 
+## Trim code
+
+The trip is trimmed by five binary segments of res_xhigh_po in the string between the top leg and the normal tap, so one code scales both tap ratios by the same factor and moves the normal and the test trips together. A unit is 124 kohm, 0.5% of the 24.8 Mohm string, so a code step moves the trip by about 7.5 mV at 1.50 V. The segments are 0.7 µm wide, twice the top leg, with lengths 640, 320, 160, 80 and 40 µm for 16, 8, 4, 2 and 1 units, the smallest next to the tap. Each segment has an nfet_01v8 short (W 2 / L 0.15) across it. The segments sit 0.12 to 0.36 V above vss, so a short with its gate at vdd has 0.8 V of overdrive or more, and its W/L of 13 keeps its on-resistance under 1% of a step, and an open short sees only its segment's own drop. The code is two's complement: bit 4 shorts the 16-unit segment when it is 1, and bits 0 to 3 short their segments when they are 0, so code 0 keeps 16 units in the string (the untrimmed design of the fourth release), code −16 keeps none and code +15 keeps all 31. The trip is the reference over the tap ratio, so each unit moves the trip by the same fraction of itself, and the span is −120 to +112 mV at 1.50 V.
+
+The trimsweep bench loads every one of the 32 codes into the latch through its pins and reads the tap ratio at 1.5 V, and `dipvane/trimsweep.py` turns the ratios into trips scaled to 1.50 V at code 0. Over the three corners at 0, 27 and 70 C the steps are 0.994 to 1.013 of the nominal step, the span is −119.9 to +112.3 mV, and no step inverts. Over 30 mismatch samples at tt the steps spread to 0.903 to 1.099, still inside 0.5 to 1.5 (CI run on commit 70f70e8). The planted fault `tests/faults/trim_bits_swapped.patch` wires the switches of bits 2 and 3 to each other's gate, so the string counts 0, 1, 2, 3, 8, 9, 10, 11, 4, ... units over the low four bits, and trimsweep then counts two inversions at all nine corner and temperature points, so row trim_monotonic catches it (the configuration's fourth planted fault, caught in the CI run on commit 70f70e8).
+
+### Latch
+
+`ip/trim_latch.spice` holds the five bits. Each bit is a pair of inverters, overwritten by a transmission gate from its pin while trim_load is high. The forward inverter is lvt PMOS 0.42/2 and NMOS 0.42/0.5, and the feedback inverter four times longer (0.42/8 and 0.42/2), so both the pin through the tester's 1 kohm and the clear NMOS win against it. The pin meets only the transmission gate's diffusions, so a pin driven high or low, or left open, draws nothing and disturbs nothing while trim_load is low. trim_load has a long nfet_01v8 pull-down (W 0.55 / L 20, where L 20 at W 0.42 has no valid model bin at ss).
+
+The latch is cleared by the PTAT source's start-up leg, never by reset_n. The leg's kick is high from about 0.6 V of a power-up until the bias runs, and again after any supply loss deep enough to collapse the bias (see the PTAT source). That is the IP's own supply-loss condition: a sag that asserts reset_n but leaves the bias running keeps the code, and a collapse of the rail brings back code 0, where every untrimmed row holds. On scratch power-ups of 1 µs, 100 µs and 10 ms at tt, ss and ff, the latch ended at code 0 every time, and on the slow ramps the kick let go at 0.88 to 1.07 V, so the latch's lvt PMOS are sized to settle at 0.9 V. The whole latch leaks 0.04 nA at tt and 0.3 nA at ff and 70 C (scratch decks, outside the project).
+
+The trimhold bench checks the latch on the whole detector at every corner. After the power-up it finds the untrimmed falling trip with a short settled search, rests the supply 70 mV above it (between the untrimmed rising trip and the trip at code +15) with the flag low, and loads code +15: the flag must release, so the code acts while reset_n is low. It then sags to 1.49 V for 20 ms, below the trimmed trip: the flag asserts once and stays low, with no reset cycling, and the code survives. A 2 ms sag to 1.1 V also keeps the code. A power cycle to 0 V brings back code 0, and the next search finds the untrimmed trip again. Rows trim_rest_hold, trim_sag_hold, trim_code_hold and trim_cycle_trip hold these at every corner (all four read 0 at every corner in the CI run on commit 70f70e8; the untrimmed falling trips there were 1.5022, 1.4591 and 1.5547 V at tt, ss_cold and ff_hot, the same before and after the power cycle, and each sag asserted the flag once and released it never). Where the code is lost was found with the same deck and a deeper second sag (`signoff sim signoff/dipvane.toml trimhold --corner tt,ss_cold,ff_hot --at deep_level=0.85,0.95` on commit 4ccac46, outside CI): at every corner a 2 ms sag to 0.95 V kept code +15, and one to 0.85 V cleared it to 0, because there the bias collapses and the start-up leg kicks again. trim_code_hold reads those cleared runs as one mismatch each, as it should for a deck that expects the code to survive.
+
+The idle bench reads the supply current with every code pin driven high from the supply and with them left open: 269.113 and 269.115 nA at tt, against 269.115 nA with the pins tied low (row idd_trim_pins, at most 400 nA).
+
+### Production search
+
+The trim bench runs the production tester's search on the whole detector in one transient a sample, with the tester (`tb/trim_tester.sv`) in Icarus through ngspice's d_cosim, driving the code pins and trim_load through 1 kohm with 100 ns edges. The search runs at 27 C on the corner's process and mismatch sample. The tester polls reset_n every 10 µs until the power-up release, for at most 2.1 ms, and waits 50 µs more. For each of five successive-approximation steps, most significant bit first on the offset code (code + 16), it puts the trial code on the pins at 1.8 V, pulses trim_load for 10 µs, drops the pins again, brings the supply down through a 30 µs filter to 1.50 V plus half a step (1.50375 V) and reads reset_n 1.3 ms later, when the level has been settled within 0.5 mV for at least 1 ms. A high flag keeps the bit. The supply then returns to 1.8 V: after a high flag the tester waits 250 µs, and after a low one it polls for the release, for at most 1.6 ms (longer than the slowest t_ready), and waits 50 µs more. A release that does not come ends the search with a line that the bench refuses. At the end it loads the chosen code. Reading at half a step above 1.50 V picks the code whose trip lies nearest 1.50 V, not the one just below it, and the settled hold keeps the comparator's regeneration lag under about 0.5 mV (the design review's P3). A search takes 8.7 to 10.0 ms over the nominal runs and the 30 tt samples, depending on how many trials assert the flag. The first version of the tester waited fixed times (2.1 ms after power-up and 1.6 ms after each low reading), which took 11.4 to 14.1 ms (`make trimsamples` on commit 4ccac46); polling the flag took about 3 ms off and costs a tester nothing, because it reads reset_n anyway.
+
+`dipvane/trim.py` judges the waveform as well as the tester's lines: every trial must load the code that the earlier readings ask for, at the nominal supply with the flag released, the latch must hold it when the flag is read, the level must have settled for 1 ms, and the flag that the tester read must be the one on the waveform. It then runs the ramp deck's falling search at the chosen code on the same header and netlist, so with the same mismatch sample, at the run's own temperature (0, 27 or 70 C), and reports the static falling trip and its error against 1.50 V. The search there runs eight halvings of 1.45 to 1.55 V, which leave the ramp bench's 0.39 mV bracket; a trimmed trip outside that range fails the search, as it would fail the window. The hysteresis moves with the code as the trip does: at 27 C it read 34.9 to 38.8 mV at code −16, 38.8 to 40.4 mV at code 0 and 42.3 to 43.5 mV at code +15 over the three corners (`make curves` on commit 4ccac46, the runs of the code-to-trip curve), well inside 20 to 60 mV.
+
+| Corner | Code | Falling trip at 0 C | at 27 C | at 70 C | Error against 1.50 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | −1 | 1.4971 V | 1.4967 V | 1.4990 V | −3.3 to −1.0 mV |
+| ss | +6 | 1.5049 V | 1.5033 V | 1.5022 V | +2.1 to +4.9 mV |
+| ff | −6 | 1.5014 V | 1.5025 V | 1.5080 V | +1.4 to +8.0 mV |
+| tt, 30 samples | −4 to +2 | | 1.4955 to 1.5037 V | | −4.5 to +3.7 mV |
+
+These are from the CI run on commit 70f70e8 (trim bench, extracted core). Every search read its levels 1.108 ms after they settled, and no run counted a flag error on its falling search. The ff errors lean high at 70 C because the search runs at 27 C and the trip at ff rises by about 5.5 mV from 27 to 70 C, on top of up to half a step of the code's own rounding.
+
+The samples at ss_cold and ff_hot do not fit in CI's 30 minutes: one sample costs a search and a falling search, about a minute of a core while eight run at once, and CI already runs the 30 samples at tt. `make trimsamples` runs them, with the rows at the two corners' three temperatures. It ran on commit 70f70e8 (outside CI, 66 runs in 8 min 23 s with seven at a time), and every sample landed inside 1.485 to 1.515 V:
+
+| Corner, temperature of the verification | Codes chosen | Trimmed falling trip | Error against 1.50 V |
+| --- | --- | --- | --- |
+| ss_cold, 0, 27 and 70 C, nominal | +6 | 1.5049, 1.5033 and 1.5022 V | +4.9, +3.3 and +2.1 mV |
+| ss_cold, 0 C, 30 samples | +2 to +9 | 1.4979 to 1.5053 V | −2.1 to +5.3 mV |
+| ff_hot, 0, 27 and 70 C, nominal | −6 | 1.5014, 1.5025 and 1.5080 V | +1.4, +2.5 and +8.0 mV |
+| ff_hot, 70 C, 30 samples | −9 to −4 | 1.5010 to 1.5104 V | +1.0 to +10.4 mV |
+
+No sample failed, and no run counted a flag error on its falling search. The ff_hot samples lean high for the reason above; the highest, 10.4 mV, keeps 31% of the 15 mV margin. The same target on commit 4ccac46, with the tester's fixed waits, trtol at 7 and the full ramp deck as the verification, chose the same codes and read the same trips for all 66 runs.
+
 ## Comparator
 
 The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well at vdd. The common mode is only vref, and the body effect lifts the pair's source enough to leave the load its headroom at ff and 70 C. The tail is ten unit copies (100 nA).
@@ -175,7 +217,7 @@ The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) 
 | comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
 | timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
 
-The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck's falling search on the transistors and compares the two static falling trips. The `modelfit` bench runs the same command with `--fit`, which stops after the model's own figures; rows model_fall and model_hyst read it, so the planted divider fault reruns only the block decks and the model. In `signoff sim` on commit e568370 (extracted core) they agreed within 0.72 mV at tt, 1.59 mV at ss_cold and 0.99 mV at ff_hot. The model's hysteresis reads 35.7, 35.4 and 28.5 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (@@MODEL_TRIM@@). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck's falling search on the transistors and compares the two static falling trips. The `modelfit` bench runs the same command with `--fit`, which stops after the model's own figures; rows model_fall and model_hyst read it, so the planted divider fault reruns only the block decks and the model. In the CI run on commit 70f70e8 (extracted core) they agree within 0.90 mV at tt, 1.38 mV at ss_cold and 1.34 mV at ff_hot. The model's hysteresis reads 35.5, 35.6 and 27.9 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (0.88, 1.13 and 0.72 mV at tt, ss_cold and ff_hot, where the transistors trip at 1.4205, 1.3791 and 1.4690 V, in the CI run on commit 70f70e8). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
 
 ## Self-test sequencer
 

@@ -117,5 +117,5 @@ where it was a bench of the project.
 - **A blocking assignment in the model's latch.** The model's trim latch first used a non-blocking assignment in `always_latch`, which Verilator reports as COMBDLY. It uses a blocking assignment, as combinational logic should.
 - **A stale default in the model.** After the test tap moved from 0.68·r to 0.62·r, the model's default R_TEST still held the old ratio, so a model run without the bench's parameters would have put the test trip at about 2.2 V instead of 2.4 V. The defaults now hold the model bench's tt figures of this design.
 - **A planted fault that no longer applied.** The divider's bottom leg changed length with the new test tap, so the fourth release's planted fault `divider_leg_slip.patch` no longer matched its lines and would have failed to apply. It was written again against the new leg, with the same slip.
-- **A latch bit cleared in one time step.** In CI's first run of the trim bench, tt sample 14 read its fourth trial with the latch at code 0 instead of +2. Bit 1 had fallen from 1.505 V to 0 in the 0.4 µs step in which the comparator flipped, with trim_load low, the kick at 0 V and nothing else in the circuit to clear it. The deck had set `xtrtol` to 7, as the selftest deck does for speed. Run again with trtol at 1, the value that ngspice gives any deck with XSPICE devices, the bit held, and a 20 fF capacitor on each latch node did not help at 7, so it was the time-step control and not the circuit. The trim deck now keeps trtol at 1, at no cost in run time. The selftest deck still runs at 7; it holds code 0 and reads no trip, so a flipped bit there would move its test trip by one step and not change its verdict.
-- **CI over its 30 minutes.** The first full run with the trim took 35 minutes on 8 cores: the trim bench's 39 runs took about 70 core-minutes, the latch's 43 devices made every whole-detector run about 30% slower (184 to 227 MOSFETs), and the planted divider fault ran the model bench, now with two transistor ramps, in two rounds of about 2.7 minutes. Four changes brought it back without dropping a row's corner or sample: a mismatch sample of the ramp bench leaves out the rests and the final release, which only the nominal runs' rows read; the model and trim benches run the ramp deck's falling search alone (`rising=0`); the trim tester polls reset_n for each release instead of waiting fixed times; and the model's own trips moved to a bench of their own (`modelfit`), which the divider fault reruns without the transistor ramps. The trim bench's hysteresis row went with the rising search; the hysteresis at the codes is read in the curve runs instead (see Trim code in the design notes).
+- **A latch bit cleared in one time step.** In the CI run on commit 31d4a72, the trim bench's tt sample 14 read its fourth trial with the latch at code 0 instead of +2. Bit 1 had fallen from 1.505 V to 0 in the 0.4 µs step in which the comparator flipped, with trim_load low, the kick at 0 V and nothing else in the circuit to clear it. The deck had set `xtrtol` to 7, as the selftest deck does for speed. Run again with trtol at 1, the value that ngspice gives any deck with XSPICE devices, the bit held, and a 20 fF capacitor on each latch node did not help at 7, so it was the time-step control and not the circuit. The trim deck now keeps trtol at 1, at no cost in run time. The selftest deck still runs at 7; it holds code 0 and reads no trip, so a flipped bit there would move its test trip by one step and not change its verdict.
+- **CI over its 30 minutes.** The first full CI run with the trim (commit 31d4a72) took 35 minutes on 8 cores: the trim bench's 39 runs took about 70 core-minutes, the latch's 43 devices made every whole-detector run about 30% slower (184 to 227 MOSFETs), and the planted divider fault ran the model bench, now with two transistor ramps, in two rounds of about 2.7 minutes. Four changes brought it to 21 min 8 s (the CI run on commit 70f70e8) without dropping a row's corner or sample: a mismatch sample of the ramp bench leaves out the rests and the final release, which only the nominal runs' rows read; the model and trim benches run the ramp deck's falling search alone (`rising=0`); the trim tester polls reset_n for each release instead of waiting fixed times; and the model's own trips moved to a bench of their own (`modelfit`), which the divider fault reruns without the transistor ramps. The trim bench's hysteresis row went with the rising search; the hysteresis at the codes is read in the curve runs instead (see Trim code in the design notes).
