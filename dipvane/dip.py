@@ -19,7 +19,7 @@ def returns(time, vdd):
 
 def low_time(time, vdd, reset_n, t_return):
     """Time that reset_n stays low after t_return. A flag that never rises is an error."""
-    if waves.at(time, reset_n, t_return) > 0.5 * waves.at(time, vdd, t_return):
+    if waves.high_at(time, reset_n, vdd, t_return):
         return 0.0
     edges = waves.cross(time, reset_n, 0.5 * vdd, start=t_return, rising=True)
     if not edges:
@@ -30,7 +30,7 @@ def low_time(time, vdd, reset_n, t_return):
 def released_before_first_drop(time, vdd, reset_n):
     """A flag that is still low when the supply first leaves its settled level is an error."""
     first_drop = waves.cross(time, vdd, RETURNED, rising=False)[0][0]
-    if not waves.at(time, reset_n, first_drop) > 0.5 * waves.at(time, vdd, first_drop):
+    if not waves.high_at(time, reset_n, vdd, first_drop):
         raise waves.WaveformError("reset_n is not released before the supply first drops")
 
 

@@ -105,14 +105,14 @@ def static_trip(time, vdd, signal, trials, kind):
         raise waves.WaveformError(f"no {kind} trials")
     flipped, held = [], []
     for _, start, end, target in chosen:
-        armed = waves.at(time, signal, start) > 0.5 * waves.at(time, vdd, start)
+        armed = waves.high_at(time, signal, vdd, start)
         if armed != falling:
             raise waves.WaveformError(f"{kind} trial at {start * 1e3:.4f} ms does not start "
                                       f"{'high' if falling else 'low'}")
         # The deck stops a trial on the sample where it flips, so its end belongs to it
         window = (time > start) & (time < end)
         high = np.append(waves.logic(signal[window], vdd[window]),
-                         waves.at(time, signal, end) > 0.5 * waves.at(time, vdd, end))
+                         waves.high_at(time, signal, vdd, end))
         if np.any(~high if falling else high):
             flipped.append(target)
         else:
@@ -198,7 +198,7 @@ def flag_errors(time, vdd, reset_n, cmp_out, fall_v):
             continue
         window = (time >= t_rise) & (time <= t_check)
         if np.all(cmp_high[window]) and np.all(valid[window]):
-            if not waves.at(time, reset_n, t_check) > 0.5 * waves.at(time, vdd, t_check):
+            if not waves.high_at(time, reset_n, vdd, t_check):
                 follow_errors += 1
     return t_ready, t_ready_settled, low_errors, follow_errors
 

@@ -12,7 +12,7 @@ def fall_start(time, vdd, reset_n):
     if not top:
         raise waves.WaveformError("the supply never falls")
     t_start = top[-1][0]
-    if not waves.at(time, reset_n, t_start) > 0.5 * waves.at(time, vdd, t_start):
+    if not waves.high_at(time, reset_n, vdd, t_start):
         raise waves.WaveformError("reset_n is not released before the fall")
     return t_start
 

@@ -13,7 +13,7 @@ def measure_waves(time, vdd, test_en, vref, atest, reset_n):
     t_read = t_entry + READ_DELAY
     if t_read > time[-1]:
         raise waves.WaveformError("the run ends before the reading time")
-    if not waves.at(time, reset_n, t_entry) > 0.5 * waves.at(time, vdd, t_entry):
+    if not waves.high_at(time, reset_n, vdd, t_entry):
         raise waves.WaveformError("reset_n is not released before test entry")
 
     error = waves.at(time, atest, t_read) - waves.at(time, vref, t_read)

@@ -12,7 +12,7 @@ def measure_waves(time, vdd, trip_test, reset_n):
     if len(raises) != 1 or len(lowers) != 1 or lowers[0][0] < raises[0][0]:
         raise waves.WaveformError("expected trip_test to rise once and then fall once")
     t_on, t_off = raises[0][0], lowers[0][0]
-    if not waves.at(time, reset_n, t_on) > 0.5 * waves.at(time, vdd, t_on):
+    if not waves.high_at(time, reset_n, vdd, t_on):
         raise waves.WaveformError("reset_n is not released before trip_test rises")
     if t_off + RELEASE_LIMIT > time[-1]:
         raise waves.WaveformError("the run ends before the release deadline")

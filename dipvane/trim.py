@@ -122,7 +122,7 @@ def offset_at(time, vdd, bits, when):
     """Offset code that the two's complement bits (most significant first) hold at a time."""
     value = 0
     for signal in bits:
-        value = 2 * value + int(waves.at(time, signal, when) > 0.5 * waves.at(time, vdd, when))
+        value = 2 * value + int(waves.high_at(time, signal, vdd, when))
     return value ^ OFFSET
 
 
@@ -171,7 +171,7 @@ def judge_search(time, vdd, reset_n, trim_load, pins, latch, trials, final):
             raise waves.WaveformError(f"{where} does not load its code between readings")
         if waves.at(time, vdd, t_rise) < NOMINAL:
             raise waves.WaveformError(f"{where} loads its code below the nominal supply")
-        if not waves.at(time, reset_n, t_rise) > 0.5 * waves.at(time, vdd, t_rise):
+        if not waves.high_at(time, reset_n, vdd, t_rise):
             raise waves.WaveformError(f"{where} starts with the flag asserted")
         held = offset_at(time, vdd, latch, t_read)
         if held != offset:
@@ -183,7 +183,7 @@ def judge_search(time, vdd, reset_n, trim_load, pins, latch, trials, final):
         if t_read - t_settled < SETTLED_HOLD:
             raise waves.WaveformError(f"{where} is taken {(t_read - t_settled) * 1e3:.3f} ms after "
                                       f"the level settled, too early")
-        seen = int(waves.at(time, reset_n, t_read) > 0.5 * waves.at(time, vdd, t_read))
+        seen = int(waves.high_at(time, reset_n, vdd, t_read))
         if seen != flag:
             raise waves.WaveformError(f"{where}: the tester read {flag}, the flag shows {seen}")
         holds.append(t_read - t_settled)

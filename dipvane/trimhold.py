@@ -86,10 +86,6 @@ def edges_between(time, signal, vdd, start, end, rising):
             if t <= end]
 
 
-def flag_high(time, reset_n, vdd, when):
-    return waves.at(time, reset_n, when) > 0.5 * waves.at(time, vdd, when)
-
-
 def rest_releases(time, vdd, reset_n, cmp_out, phases):
     """Flag releases from the start of the rest to its end, counting a flag that never asserted
     before it as one.
@@ -103,19 +99,19 @@ def rest_releases(time, vdd, reset_n, cmp_out, phases):
         raise waves.WaveformError(f"cmp_out does not rise at the rest of {phases['rest']:.4f} V "
                                   f"before the load, so the rest is not above the rising trip")
     count = len(edges_between(time, reset_n, vdd, t_rest, t_back, rising=True))
-    return count + int(flag_high(time, reset_n, vdd, t_rest))
+    return count + int(waves.high_at(time, reset_n, vdd, t_rest))
 
 
 def sag_figures(time, vdd, reset_n, phases):
     """Assertions and releases through the sag, and whether the flag is released again when
     the deep sag starts."""
     t_sag, t_return, t_deep = phases["t_sag"], phases["t_return"], phases["t_deep"]
-    if not flag_high(time, reset_n, vdd, t_sag):
+    if not waves.high_at(time, reset_n, vdd, t_sag):
         raise waves.WaveformError("reset_n is not released before the sag")
     level = settled_level(time, vdd, t_return, phases["sag"], "sag")
     asserts = len(edges_between(time, reset_n, vdd, t_sag, t_return, rising=False))
     releases = len(edges_between(time, reset_n, vdd, t_sag, t_return, rising=True))
-    return level, asserts, releases, flag_high(time, reset_n, vdd, t_deep)
+    return level, asserts, releases, waves.high_at(time, reset_n, vdd, t_deep)
 
 
 def cycle_release(time, vdd, reset_n, phases):

@@ -122,6 +122,11 @@ def printed_values(path, lines, first, names):
     return values
 
 
+def high_at(time, signal, supply, when):
+    """True where a digital node is above half the supply at a time, both interpolated."""
+    return at(time, signal, when) > 0.5 * at(time, supply, when)
+
+
 def logic(signal, supply):
     """True where a digital node is above half the supply."""
     return signal > 0.5 * supply
