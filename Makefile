@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dipvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ramp fallrate slowup bounce fastedge step dip sag idle testread testtap selftest bufstab ptatstart refdrift trimsweep trimhold
+BENCHES := ramp fallrate slowup bounce fastedge step dip sag idle wellhold testread testtap selftest bufstab ptatstart refdrift trimsweep trimhold
 SIM_DIR := build/sim
 
 .PHONY: test unit signoff sim deps layout crossings seqsim flow records acm cosim curves trimsamples
@@ -47,14 +47,13 @@ crossings:
 	signoff sim benches/crossings.toml $(CROSSINGS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
-# Typical benches, one folder each, and their tables
+# Typical benches in one run over the cores, and their table
+SIM_JOBS ?= $(shell nproc)
 sim: deps layout cosim
 	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
 	rm -rf $(SIM_DIR)
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --out $(SIM_DIR)/$$bench || exit 1; \
-	done
-	@cat $(SIM_DIR)/*/spec/table.md
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(SIM_JOBS) --out $(SIM_DIR)
+	@cat $(SIM_DIR)/spec/table.md
 
 # Trim search on 30 mismatch samples at ss_cold and ff_hot, outside CI, with each run's code and
 # trimmed trip. The rows at the corners' temperatures run there too.

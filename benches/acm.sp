@@ -1,5 +1,5 @@
 * Dipvane reference pair: diode sweeps of M1 and M2 for their specific currents, and the bias point
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/ptat_source.spice
 .include ../ip/ref_core.spice
 

@@ -1,5 +1,5 @@
 * Dipvane bounce: battery insertion with contact bounce, then short drops to 0 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * Contacts of 10, 30, 100 and 300 us with gaps of 5, 20, 10 and 50 us at 0 V, then the final

@@ -1,5 +1,5 @@
 Test buffer loop gain into 50 pF and 1 Mohm
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/test_buffer.spice
 * supply for standalone runs, which signoff overrides
 .param vdd=1.8
@@ -13,7 +13,8 @@ ren enable test_en 1k
 * input at the reference level
 vin in 0 dc 0.13 ac 1
 
-xbuf vdd 0 test_en in out test_buffer
+* The pair's well on the supply, where the detector's well hold keeps it at DC
+xbuf vdd 0 vdd test_en in out test_buffer
 cload out 0 50p
 rload out 0 1meg
 

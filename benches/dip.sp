@@ -1,5 +1,5 @@
 * Dipvane dip: a 20 us dip to 0.8 V, then a 50 us power cycle to 0 V, capacitors charged
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param t_dip=3m t_cycle=6m t_end=9m

@@ -1,5 +1,5 @@
 * Dipvane fallrate: settled at 1.8 V, then a linear fall at 1 V/ms to 1.3 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param rate=1e3 t_fall=3m bottom=1.3

@@ -1,5 +1,5 @@
 * Dipvane fastedge: fast falls from 1.95 V that stay above the falling-trip window
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * Falls in 1 us to 1.61 V and to 1.65 V, each held 1 ms and followed by a return in 1 us

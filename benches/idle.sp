@@ -1,5 +1,5 @@
 * Dipvane idle: supply current at rest, test mode off, after a real power-up
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * The averaging window, 3 to 4 ms, is written out in the measures below. released says

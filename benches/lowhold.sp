@@ -1,5 +1,5 @@
 * Dipvane lowhold: powered up to {vdd} below the trip and held, so the flag must stay low
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param t_end=4m
@@ -32,7 +32,7 @@ ratest atest 0 1meg
 .tran 1u {t_end} uic
 .control
 set num_threads=1
-save v(vdd) v(reset_n) v(xdut.cmp_out) v(xdut.vref) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn)
+save v(vdd) v(reset_n) v(xdut.cmp_out) v(xdut.vref) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn) v(xdut.nwell_cmp)
 run
 
 * flag and comparator over the hold, and the input pair's source-drain voltage at its end
@@ -43,6 +43,7 @@ meas tran tail_end find v(xdut.xcomparator.tail) at=4m
 meas tran outp_end find v(xdut.xcomparator.outp) at=4m
 meas tran outn_end find v(xdut.xcomparator.outn) at=4m
 meas tran supply_end find v(vdd) at=4m
+meas tran well_end find v(xdut.nwell_cmp) at=4m
 let errors = (flag_max gt 0.5 * supply_end) + (cmp_max gt 0.5 * supply_end)
 let vsd_p_mv = (tail_end - outp_end) * 1e3
 let vsd_n_mv = (tail_end - outn_end) * 1e3
@@ -51,5 +52,7 @@ echo "errors = $&errors"
 echo "vsd_p_mv = $&vsd_p_mv"
 echo "vsd_n_mv = $&vsd_n_mv"
 echo "vref_mv = $&vref_mv"
+let well_drop_mv = (supply_end - well_end) * 1e3
+echo "well_drop_mv = $&well_drop_mv"
 .endc
 .end

@@ -1,5 +1,5 @@
 Dipvane input pair offset and hysteresis, comparator on a slow input walk
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/ptat_source.spice
 .include ../ip/comparator.spice
 
@@ -16,7 +16,8 @@ rinn inn_source inn 10k
 vinp inp_source 0 pwl(0 {vin-span} {tsettle} {vin-span} {tsettle+twalk} {vin+span} {tsettle+2*twalk} {vin-span})
 rinp inp_source inp 10k
 
-xcomp vdd 0 pbias inp inn cmp_out comparator
+* The pair's well on the supply, where the detector's well hold keeps it at DC
+xcomp vdd 0 vdd pbias inp inn cmp_out comparator
 
 .csparam tstart={tsettle}
 .csparam tturn={tsettle+twalk}

@@ -1,5 +1,5 @@
 Dipvane PTAT source start-up on a supply ramp
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/ptat_source.spice
 .include ../ip/ref_core.spice
 

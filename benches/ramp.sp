@@ -1,5 +1,5 @@
 * Dipvane ramp: power-up in 100 us, settled searches for the static trips, rests at 1.2 and 1.1 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * The comparator flips only once its overdrive, integrated over time, reaches its regeneration
@@ -67,7 +67,7 @@ ratest atest 0 1meg
 .tran 1u {0.08*pace} 0 1u uic
 .control
 set num_threads=1
-save v(vdd) v(reset_n) v(xdut.cmp_out)
+save v(vdd) v(reset_n) v(xdut.cmp_out) v(xdut.nwell_cmp) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn)
 set numdgt=10
 echo trials > trials.txt
 
@@ -193,9 +193,13 @@ end
 let vdd = v(vdd)
 let reset_n = v(reset_n)
 let cmp_out = v(xdut.cmp_out)
+let nwell_cmp = v(xdut.nwell_cmp)
+let tail = v(xdut.xcomparator.tail)
+let outp = v(xdut.xcomparator.outp)
+let outn = v(xdut.xcomparator.outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata ramp.txt vdd reset_n cmp_out
+wrdata ramp.txt vdd reset_n cmp_out nwell_cmp tail outp outn
 .endc
 .end

@@ -1,5 +1,5 @@
 Dipvane reference drift, ref_core on ptat_source from 0 to 70 C
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/ptat_source.spice
 .include ../ip/ref_core.spice
 

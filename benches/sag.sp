@@ -1,5 +1,5 @@
 * Dipvane sag: settled at 1.8 V, then 2 ms sags to 0.5, 0.6, 0.7, 0.8 and 0.9 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * Every edge is 10 us. After each return the supply stays at 1.8 V for the 2 ms that a release

@@ -1,5 +1,5 @@
 * Dipvane selftest: the sequencer in d_cosim runs the trip test from inside the power-up reset
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param t_rst=120u t_start=170u t_end=2m

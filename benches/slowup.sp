@@ -1,5 +1,5 @@
 * Dipvane slowup: power-up from 0 to 1.8 V in 10 ms, then 2 ms at 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param t_rise=10m t_end={t_rise+2m}
@@ -32,14 +32,18 @@ ratest atest 0 1meg
 .tran 2u {t_end} uic
 .control
 set num_threads=1
-save v(vdd) v(reset_n) v(xdut.cmp_out)
+save v(vdd) v(reset_n) v(xdut.cmp_out) v(xdut.nwell_cmp) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn)
 run
 let vdd = v(vdd)
 let reset_n = v(reset_n)
 let cmp_out = v(xdut.cmp_out)
+let nwell_cmp = v(xdut.nwell_cmp)
+let tail = v(xdut.xcomparator.tail)
+let outp = v(xdut.xcomparator.outp)
+let outn = v(xdut.xcomparator.outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata slowup.txt vdd reset_n cmp_out
+wrdata slowup.txt vdd reset_n cmp_out nwell_cmp tail outp outn
 .endc
 .end

@@ -1,10 +1,10 @@
 * Dipvane step: settled at 1.8 V, then a fall to 1.3 V in 10 us
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param t_fall=3m
 
-vsupply supply 0 pwl(0 0 100u {vdd} {t_fall} {vdd} {t_fall+10u} 1.3 {t_fall+200u} 1.3)
+vsupply supply 0 pwl(0 0 100u {vdd} {t_fall} {vdd} {t_fall+10u} 1.3 {t_fall+500u} 1.3)
 rsupply supply vdd 1
 
 * test inputs held low through 1 kohm
@@ -29,16 +29,18 @@ catest atest 0 50p
 ratest atest 0 1meg
 
 .option method=gear
-.tran 1u {t_fall+200u} uic
+.tran 1u {t_fall+500u} uic
 .control
 set num_threads=1
-save v(vdd) v(reset_n)
+save v(vdd) v(reset_n) v(xdut.vref) v(xdut.nwell_cmp)
 run
 let vdd = v(vdd)
 let reset_n = v(reset_n)
+let vref = v(xdut.vref)
+let nwell_cmp = v(xdut.nwell_cmp)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata step.txt vdd reset_n
+wrdata step.txt vdd reset_n vref nwell_cmp
 .endc
 .end

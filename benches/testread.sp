@@ -1,5 +1,5 @@
 * Dipvane testread: test entry reading vref, a test_sel toggle and test exit at 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param t_entry=3m t_sel=3.6m t_back=3.7m t_exit=3.8m t_end=4.4m

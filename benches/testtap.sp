@@ -1,5 +1,5 @@
 * Dipvane testtap: trip_test raised and lowered at a 1.95 V supply
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 .param top=1.95 t_on=3m t_off=3.5m t_end=5.3m

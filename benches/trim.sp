@@ -1,5 +1,5 @@
 * Dipvane trim: the production tester's search for the trim code in d_cosim, on settled levels
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * The tester holds each level for 1.3 ms, so the supply has been within 0.5 mV of the read level

@@ -1,5 +1,5 @@
 * Dipvane trimhold: trim code loaded with the flag low between the trips, held through sags, cleared by a power cycle
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
 * The untrimmed falling trip is found with the ramp deck's settled search, shortened: seven

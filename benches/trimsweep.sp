@@ -1,5 +1,5 @@
 * Dipvane trimsweep: every trim code loaded into the latch and read at the divider's tap at 1.5 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/divider.spice
 .include ../ip/trim_latch.spice
 

@@ -4,10 +4,10 @@ import os
 
 import numpy as np
 
-from dipvane import waves
+from dipvane import waves, well
 
 # Judged supply range and settled level of the bench
-SUPPLY_MIN = 1.1
+SUPPLY_MIN = waves.SUPPLY_MIN
 SETTLED = 1.79
 
 # The flag follows a falling comparator within the driver's gate delay
@@ -238,10 +238,10 @@ def measure_waves(time, vdd, reset_n, cmp_out, trials, rising=True):
 
 
 def measure(path, rising=True):
-    data = waves.read(path, ["vdd", "reset_n", "cmp_out"])
+    data = waves.read(path, ["vdd", "reset_n", "cmp_out"] + well.COLUMNS)
     trials = read_trials(os.path.join(os.path.dirname(path), "trials.txt"))
     return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"], trials,
-                         rising)
+                         rising) + well.from_data(data)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """Start-up checks of the slowup bench, a power-up from 0 to 1.8 V in 10 ms."""
 
-from dipvane import ramp, waves
+from dipvane import ramp, waves, well
 
 # Lowest rising trip that the specification allows: the 1.40 V floor of the falling trip plus
 # the 20 mV floor of the hysteresis. A comparator that last rose below it had not started.
@@ -47,8 +47,9 @@ def measure_waves(time, vdd, reset_n, cmp_out):
 
 
 def measure(path):
-    data = waves.read(path, ["vdd", "reset_n", "cmp_out"])
-    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"])
+    data = waves.read(path, ["vdd", "reset_n", "cmp_out"] + well.COLUMNS)
+    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["cmp_out"]) + \
+        well.from_data(data)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Flag assertion time of the step bench."""
 
+import numpy as np
+
 from dipvane import waves
 
 # The fall is timed from where the supply leaves its settled level
@@ -24,14 +26,28 @@ def assertion(time, vdd, reset_n, t_start):
     return edges[0][0]
 
 
-def measure_waves(time, vdd, reset_n):
+def reference_figures(time, vdd, vref, nwell_cmp, t_start):
+    """How far vref leaves its settled value at the bottom from the start of the fall, and
+    where the input well sits against the supply before and after the fall. The well has not
+    moved yet where the fall is timed from, so it is held against the settled top."""
+    after = time >= t_start
+    vref_end = vref[-1]
+    return [
+        ("vref_dev_mv", np.abs(vref[after] - vref_end).max() * 1e3),
+        ("well_low_mv", (vdd.max() - waves.at(time, nwell_cmp, t_start)) * 1e3),
+        ("well_high_mv", (nwell_cmp[after] - vdd[after]).max() * 1e3),
+    ]
+
+
+def measure_waves(time, vdd, reset_n, vref, nwell_cmp):
     t_start = fall_start(time, vdd, reset_n)
-    return [("assert_us", (assertion(time, vdd, reset_n, t_start) - t_start) * 1e6)]
+    return [("assert_us", (assertion(time, vdd, reset_n, t_start) - t_start) * 1e6)] + \
+        reference_figures(time, vdd, vref, nwell_cmp, t_start)
 
 
 def measure(path):
-    data = waves.read(path, ["vdd", "reset_n"])
-    return measure_waves(data["time"], data["vdd"], data["reset_n"])
+    data = waves.read(path, ["vdd", "reset_n", "vref", "nwell_cmp"])
+    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["vref"], data["nwell_cmp"])
 
 
 if __name__ == "__main__":

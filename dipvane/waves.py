@@ -8,6 +8,10 @@ import sys
 import numpy as np
 
 
+# Lowest supply at which the detector operates
+SUPPLY_MIN = 1.1
+
+
 class WaveformError(Exception):
     pass
 

@@ -16,19 +16,23 @@
 xbias vdd vss pbias kick ptat_source
 xref vdd vss pbias vref ref_core
 
-* vref hold capacitor, 2 x 7.2 pF MIM to vss
-* The comparator's input gates couple to their n-well at vdd, so a fall from 1.8 to 1.3 V in
-* 10 us dragged vref 190 mV down and slowed the assertion past 50 us at ss. With 15 pF and
-* 46 nA the dip stays small and vref still settles well within t_ready at power-up.
+* vref hold capacitor, 4 x 7.2 pF MIM to vss
+* It filters the reference's own answer to a supply fall, a sag of the bias current while the
+* PTAT core settles. With 14.4 pF vref left its settled value by 2.7 mV on a fall from 1.8 to
+* 1.3 V in 10 us, with 28.8 pF by 1.3 to 1.5 mV. The mirror's 25 nA still charges it in
+* about 150 us at power-up.
 xchold1 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold3 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold4 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* vtap compensation, 57 x 57 um MIM to vss
-* The input pair's gates couple vtap to vdd through their n-well (0.51 to 0.60 pF). We put
-* 1/r - 1 = 11.4 times that from vtap to vss, so the tap follows r*vdd on a fast edge instead
-* of diving below vref. It is sized at ff_hot, where the MIM reads 11% low, so tt and ss_cold
-* are 12% and 21% over, which slows the step assertion at ss_cold.
-xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57
+* input wells, held at the highest recent supply
+* The comparator pair's gates couple mostly to their n-well, so the well must not follow vdd down.
+* The diode charges it on every rise, and its body on nwell_cmp keeps it from discharging the
+* node on a fall. A resistor from vdd would lag the power-up as long as it holds the fall. The
+* MIM keeps the gates from pulling the node themselves.
+xmwell nwell_cmp nwell_cmp vdd nwell_cmp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcwell nwell_cmp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * trim code
 * The start-up leg's kick clears the latch to code 0, so the code survives every sag that the
@@ -38,9 +42,17 @@ xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57
 xtrim vdd vss kick trim_load trim4 trim3 trim2 trim1 trim0 code4 code3 code2 code1 code0
 + code4_b code3_b code2_b code1_b code0_b trim_latch
 
+* tap compensation, 6 x 6 um MIM from vtap to vdd
+* With the pair's well held, the tap's 1.4 pF all goes to quiet nodes, and behind the divider's
+* 3.7 Mohm it lagged a 1 V/ms fall by 4 to 5 mV at vdd. About r/(1 - r) of that capacitance to
+* vdd makes the tap follow r*vdd. 7 x 7 um balanced tt and ss_cold and made the tap lead at
+* ff_hot, so it is three quarters of that, and no corner makes the tap lead a fast fall above
+* the window.
+xccomp vtap vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
 * supply sensing
 xdivider vdd vss trip_test vtap code4 code3_b code2_b code1_b code0_b divider
-xcomparator vdd vss pbias vtap vref cmp_out comparator
+xcomparator vdd vss nwell_cmp pbias vtap vref cmp_out comparator
 xdriver vdd vss pbias cmp_out reset_n reset_driver
 
 * test_rst_n pad pull-down
@@ -50,12 +62,13 @@ xmleak_rst test_rst_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as
 
 * test path
 xmux vdd vss test_sel vref vtap mux_out test_mux
-xbuffer vdd vss test_en mux_out atest test_buffer
+xbuffer vdd vss nwell_cmp test_en mux_out atest test_buffer
 
 * top-level wiring, about 0.1 fF/um
 cw_pbias pbias vss 10f
 cw_vref vref vss 8f
 cw_vtap vtap vss 8f
+cw_well nwell_cmp vss 10f
 cw_cmp cmp_out vss 5f
 cw_mux mux_out vss 5f
 cw_reset reset_n vss 5f

@@ -2,8 +2,10 @@
 
 .subckt divider vdd vss trip_test vtap short4 short3 short2 short1 short0
 
-* top leg, 20.9 Mohm
-* About 2800 um of 0.35 um poly (0.15 % sigma). It is split so that ngspice stays quick.
+* top leg, 41.8 Mohm
+* About 5600 um of 0.35 um poly (0.11 % sigma). It is split so that ngspice stays quick. The
+* top and bottom legs are twice the units of the 70 nA string of the fourth release, so their
+* ratio keeps its end resistance and the string takes half the current.
 xrt1 vdd t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 xrt2 t1 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 xrt3 t2 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
@@ -13,19 +15,32 @@ xrt6 t5 t6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 xrt7 t6 t7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 xrt8 t7 t8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 xrt9 t8 t9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt10 t9 trim_top vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt10 t9 t10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt11 t10 t11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt12 t11 t12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt13 t12 t13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt14 t13 t14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt15 t14 t15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt16 t15 t16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt17 t16 t17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt18 t17 t18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt19 t18 t19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+xrt20 t19 trim_top vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 
-* trim segments, 124 kohm a step (0.5 % of the string)
+* trim segments, 248 kohm a step (0.5 % of the string)
 * They are twice as wide as the top leg, which halves their mismatch. The 16-step segment alone
 * would otherwise move the step across the major carry by 0.08 steps sigma.
 * Binary weights, the smallest next to the tap. A high short input shorts its segment. At code 0
 * the top level shorts the four small segments and keeps the 16-step one, so the string is the
-* untrimmed 24.8 Mohm, and each code step adds or removes one unit.
-xrs4 trim_top s4 vss sky130_fd_pr__res_xhigh_po w=0.7 l=640.05
-xrs3 s4 s3 vss sky130_fd_pr__res_xhigh_po w=0.7 l=320.03
-xrs2 s3 s2 vss sky130_fd_pr__res_xhigh_po w=0.7 l=160.03
-xrs1 s2 s1 vss sky130_fd_pr__res_xhigh_po w=0.7 l=80.01
-xrs0 s1 tap_normal vss sky130_fd_pr__res_xhigh_po w=0.7 l=39.99
+* untrimmed 49.6 Mohm, and each code step adds or removes one unit.
+* Each segment is one device of twice the old length. Split in halves, the midpoint of a shorted
+* segment carries no current, and at power-up one settled at -4e9 V in the poly model's false
+* state, with 0.7 mA flowing back into the supply.
+xrs4 trim_top s4 vss sky130_fd_pr__res_xhigh_po w=0.7 l=1280.1
+xrs3 s4 s3 vss sky130_fd_pr__res_xhigh_po w=0.7 l=640.06
+xrs2 s3 s2 vss sky130_fd_pr__res_xhigh_po w=0.7 l=320.06
+xrs1 s2 s1 vss sky130_fd_pr__res_xhigh_po w=0.7 l=160.02
+xrs0 s1 tap_normal vss sky130_fd_pr__res_xhigh_po w=0.7 l=79.98
 
 * trim switches
 * The segments sit 0.12 to 0.36 V above vss at the trip, so an NMOS with its gate at vdd shorts
@@ -37,15 +52,21 @@ xsw2 s3 short2 s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsw1 s2 short1 s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw0 s1 short0 tap_normal vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bottom leg, 2.01 Mohm
-* The bottom leg is drawn 1.41 um wide (0.10 % sigma against the top leg's 0.15 %), which
-* keeps the tap ratio sigma near 0.16 %. Its lengths set the tap ratios.
-xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
-xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
-xrb1 tap_test b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb3 b2 b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb4 b3 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+* bottom leg, 4.02 Mohm
+* The bottom leg is drawn 1.41 um wide (0.07 % sigma against the top leg's 0.11 %), which
+* keeps the tap ratio sigma near 0.11 %. Its lengths set the tap ratios.
+xrm1a tap_normal m1h vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
+xrm1b m1h m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
+xrm2a m1 m2h vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
+xrm2b m2h tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
+xrb1a tap_test b1h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb1b b1h b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb2a b1 b2h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb2b b2h b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb3a b2 b3h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb3b b3h b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb4a b3 b4h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrb4b b4h vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
 
 * trip_test pull-down
 * w=0.42 l=20 stops ngspice at ss (Pclm is not positive), so the leaker is 0.55 wide.

@@ -1,6 +1,6 @@
 * Test buffer: PMOS-input OTA in unity gain with its own soft-started bias
 
-.subckt test_buffer vdd vss test_en in out
+.subckt test_buffer vdd vss nwell_cmp test_en in out
 
 * test_en pull-down and inverse
 xmpd test_en vdd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -28,12 +28,14 @@ xmt1 tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 xmt2 tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt3 tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, n-well at vdd
+* input pair, n-well on nwell_cmp
 * The standard-threshold pair with its body effect puts the tail near 1.3 V, so both pair
 * devices stay saturated although their drains sit 0.3 V apart. A low-threshold pair leaves
 * the diode side near triode and reads 8 to 13 mV high from that drain difference.
-xmp1 d1 in tail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp2 out out tail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The mux keeps the input on vref while the buffer is off, so its well shares the comparator
+* pair's held node. With the well at vdd its 0.1 pF to the well pulled vref down on every fall.
+xmp1 d1 in tail nwell_cmp sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2 out out tail nwell_cmp sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS mirror in weak inversion, so the output device saturates at Vds = 0.13 V
 xmn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58

@@ -209,8 +209,8 @@ def draw(layout, name, groups, ports):
     return c.cell
 
 
-def dummy(kind, w, l):
-    rail = "vdd" if kind.startswith("p") else "vss"
+def dummy(kind, w, l, rail=None):
+    rail = rail or ("vdd" if kind.startswith("p") else "vss")
     return (kind, w, l, "dummy", rail, rail, rail)
 
 
@@ -218,9 +218,9 @@ def cmp_pair(layout):
     kind, w, l = "pfet_01v8_lvt", 20, 5
     a = (kind, w, l, "xmp", "outp", "inp", "tail")
     b = (kind, w, l, "xmn", "outn", "inn", "tail")
-    row = [dummy(kind, w, l), a, b, b, a, a, b, b, a, dummy(kind, w, l)]
-    return draw(layout, "cmp_pair", [([row], ["vdd", "vss"], "vdd")],
-                ["vdd", "vss", "tail", "inp", "inn", "outp", "outn"])
+    end = dummy(kind, w, l, "nwell_cmp")
+    return draw(layout, "cmp_pair", [([[end, a, b, b, a, a, b, b, a, end]], ["nwell_cmp", "vss"], "nwell_cmp")],
+                ["nwell_cmp", "vss", "tail", "inp", "inn", "outp", "outn"])
 
 
 def ref_core(layout):

@@ -9,18 +9,56 @@ def settled_flag(time, vdd, t_release):
     return np.where(time >= t_release, vdd, 0.0)
 
 
-def test_step_assertion_time():
-    time, vdd = detector.supply([(0, 0), (100e-6, 1.8), (2e-3, 1.8), (2.01e-3, 1.3), (2.2e-3, 1.3)])
+STEP_SUPPLY = [(0, 0), (100e-6, 1.8), (2e-3, 1.8), (2.01e-3, 1.3), (2.2e-3, 1.3)]
+
+
+def step_waves(dip_mv=3.0, well_low=0.05):
+    """vref dips by dip_mv at 2.015 ms and recovers by 2.1 ms; the well sits well_low below
+    1.8 V before the fall and holds there after it."""
+    time, vdd = detector.supply(STEP_SUPPLY)
     reset_n = np.where((time > 500e-6) & (time < 2.02e-3), vdd, 0.0)
-    result = dict(step.measure_waves(time, vdd, reset_n))
+    vref = 0.122 - 1e-3 * dip_mv * np.interp(time, [2e-3, 2.015e-3, 2.1e-3], [0, 1, 0])
+    nwell_cmp = np.minimum(vdd, 1.8 - well_low)
+    nwell_cmp[time > 2e-3] = 1.8 - well_low
+    return time, vdd, reset_n, vref, nwell_cmp
+
+
+def test_step_assertion_time():
+    result = dict(step.measure_waves(*step_waves()))
     # timed from where the supply leaves 1.8 V
     assert result["assert_us"] == pytest.approx(20, abs=1)
 
 
+@pytest.mark.parametrize("dip_mv", [1.5, 3.0])
+def test_step_vref_departure(dip_mv):
+    result = dict(step.measure_waves(*step_waves(dip_mv=dip_mv)))
+    assert result["vref_dev_mv"] == pytest.approx(dip_mv, rel=0.02)
+
+
+def test_step_vref_departure_counts_a_rise():
+    time, vdd, reset_n, vref, nwell_cmp = step_waves(dip_mv=-2.0)
+    assert dict(step.measure_waves(time, vdd, reset_n, vref, nwell_cmp))["vref_dev_mv"] == \
+        pytest.approx(2.0, rel=0.02)
+
+
+def test_step_well_figures():
+    result = dict(step.measure_waves(*step_waves(well_low=0.05)))
+    # 50 mV below 1.8 V before the fall, 450 mV above 1.3 V after it
+    assert result["well_low_mv"] == pytest.approx(50, abs=1)
+    assert result["well_high_mv"] == pytest.approx(450, abs=1)
+
+
 def test_step_without_release_fails():
-    time, vdd = detector.supply([(0, 0), (100e-6, 1.8), (2e-3, 1.8), (2.01e-3, 1.3), (2.2e-3, 1.3)])
+    time, vdd, reset_n, vref, nwell_cmp = step_waves()
     with pytest.raises(Exception, match="not released"):
-        step.measure_waves(time, vdd, np.zeros_like(vdd))
+        step.measure_waves(time, vdd, np.zeros_like(vdd), vref, nwell_cmp)
+
+
+def test_step_without_vref_column_fails(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("time vdd reset_n nwell_cmp\n0 0 0 0\n1e-6 0.1 0 0.1\n")
+    with pytest.raises(Exception, match="no column 'vref'"):
+        step.measure(str(path))
 
 
 def dip_waves(dip_low, cycle_low):

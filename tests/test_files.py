@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from dipvane import waves
@@ -19,13 +20,17 @@ def run(module, path):
 @pytest.mark.parametrize("module, case, message", [
     ("dipvane.ramp", "absent.txt", "missing"),
     ("dipvane.ramp", "empty.txt", "empty"),
-    ("dipvane.ramp", "header_only.txt", "fewer than two"),
-    ("dipvane.ramp", "truncated.txt", "expected 4"),
-    ("dipvane.ramp", "garbled.txt", "not a number"),
+    ("dipvane.ramp", "well_header_only.txt", "fewer than two"),
+    ("dipvane.ramp", "well_truncated.txt", "expected 8"),
+    ("dipvane.ramp", "well_garbled.txt", "not a number"),
     ("dipvane.ramp", "no_cmp_out.txt", "no column 'cmp_out'"),
+    ("dipvane.ramp", "truncated.txt", "no column 'nwell_cmp'"),
+    ("dipvane.slowup", "well_garbled.txt", "not a number"),
+    ("dipvane.slowup", "garbled.txt", "no column 'nwell_cmp'"),
     ("dipvane.fastedge", "absent.txt", "missing"),
     ("dipvane.fastedge", "garbled.txt", "not a number"),
     ("dipvane.fastedge", "truncated.txt", "expected 4"),
+    ("dipvane.fastedge", "header_only.txt", "fewer than two"),
 ])
 def test_bad_waveform_fails(module, case, message):
     result = run(module, os.path.join(CASES, case))
@@ -60,8 +65,12 @@ def test_no_run_folder_fails():
 
 def ramp_run(folder, with_trials=True):
     time, vdd, cmp_out, reset_n, trials = detector.search()
+    # well held at the supply, pair with 0.2 V across it
     detector.write(folder / "ramp.txt", {"time": time, "vdd": vdd, "reset_n": reset_n,
-                                         "cmp_out": cmp_out})
+                                         "cmp_out": cmp_out, "nwell_cmp": vdd,
+                                         "tail": np.full_like(vdd, 0.6),
+                                         "outp": np.full_like(vdd, 0.4),
+                                         "outn": np.full_like(vdd, 0.3)})
     if with_trials:
         detector.write_trials(folder / "trials.txt", trials)
     return subprocess.run([sys.executable, "-m", "dipvane.ramp"], cwd=ROOT,

@@ -1,5 +1,5 @@
 * Dipvane immunity: settled at 1.8 V, then one supply dip of given depth and width with 1 us edges
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../ip/dipvane.spice
 
 * width is the time spent at the bottom, between the 1 us edges

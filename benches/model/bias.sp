@@ -1,5 +1,5 @@
 * Dipvane model block: reference on its bias source, slow power-up, then 1.5 V
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../ip/ptat_source.spice
 .include ../../ip/ref_core.spice
 
@@ -13,6 +13,8 @@ xref vdd 0 pbias vref ref_core
 * top-level hold capacitor on vref
 xchold1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xchold2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold4 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 .option method=gear
 .tran 1u 3.2m uic

@@ -1,5 +1,5 @@
 * Dipvane model block: comparator switching points, supply held at 1.5 V, tap walked at two rates
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../ip/ptat_source.spice
 .include ../../ip/ref_core.spice
 .include ../../ip/divider.spice
@@ -36,8 +36,13 @@ xsource vdd 0 pbias kick ptat_source
 xref vdd 0 pbias vref ref_core
 xchold1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xchold2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold3 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xchold4 vref 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xccomp vtap sense sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xdivider sense 0 trip_test vtap code_low code_high code_high code_high code_high divider
-xcomparator vdd 0 pbias vtap vref cmp_out comparator
+xmwell nwell_cmp nwell_cmp vdd nwell_cmp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcwell nwell_cmp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcomparator vdd 0 nwell_cmp pbias vtap vref cmp_out comparator
 xdriver vdd 0 pbias cmp_out reset_n reset_driver
 
 .option method=gear

@@ -1,5 +1,5 @@
 * Dipvane model block: divider tap ratios at 1.5 V, at code 0 and with each code bit set alone
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../ip/divider.spice
 
 .param supply=1.5

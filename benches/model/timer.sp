@@ -1,5 +1,5 @@
 * Dipvane model block: reset driver timer, flag delay and supply-loss clear
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../ip/ptat_source.spice
 .include ../../ip/reset_driver.spice
 
