@@ -39,15 +39,19 @@ def reference_figures(time, vdd, vref, nwell_cmp, t_start):
     ]
 
 
-def measure_waves(time, vdd, reset_n, vref, nwell_cmp):
+def measure_waves(time, vdd, reset_n):
     t_start = fall_start(time, vdd, reset_n)
-    return [("assert_us", (assertion(time, vdd, reset_n, t_start) - t_start) * 1e6)] + \
-        reference_figures(time, vdd, vref, nwell_cmp, t_start)
+    return [("assert_us", (assertion(time, vdd, reset_n, t_start) - t_start) * 1e6)]
+
+
+def measure_all(time, vdd, reset_n, vref, nwell_cmp):
+    t_start = fall_start(time, vdd, reset_n)
+    return measure_waves(time, vdd, reset_n) + reference_figures(time, vdd, vref, nwell_cmp, t_start)
 
 
 def measure(path):
     data = waves.read(path, ["vdd", "reset_n", "vref", "nwell_cmp"])
-    return measure_waves(data["time"], data["vdd"], data["reset_n"], data["vref"], data["nwell_cmp"])
+    return measure_all(data["time"], data["vdd"], data["reset_n"], data["vref"], data["nwell_cmp"])
 
 
 if __name__ == "__main__":

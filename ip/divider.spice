@@ -3,29 +3,20 @@
 .subckt divider vdd vss trip_test vtap short4 short3 short2 short1 short0
 
 * top leg, 41.8 Mohm
-* About 5600 um of 0.35 um poly (0.11 % sigma). It is split so that ngspice stays quick. The
-* top and bottom legs are twice the units of the 70 nA string of the fourth release, so their
-* ratio keeps its end resistance and the string takes half the current.
-xrt1 vdd t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt2 t1 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt3 t2 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt4 t3 t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt5 t4 t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt6 t5 t6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt7 t6 t7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt8 t7 t8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt9 t8 t9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt10 t9 t10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt11 t10 t11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt12 t11 t12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt13 t12 t13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt14 t13 t14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt15 t14 t15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt16 t15 t16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt17 t16 t17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt18 t17 t18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt19 t18 t19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
-xrt20 t19 trim_top vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
+* About 5600 um of 0.35 um poly (0.11 % sigma). It is split so that ngspice stays quick, but no
+* finer: the poly model is slow, and twice the segments made every whole-detector run 60% longer.
+* Every device is twice the length that the 70 nA string of the fourth release had, so the
+* string takes half the current.
+xrt1 vdd t1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt2 t1 t2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt3 t2 t3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt4 t3 t4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt5 t4 t5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt6 t5 t6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt7 t6 t7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt8 t7 t8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt9 t8 t9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
+xrt10 t9 trim_top vss sky130_fd_pr__res_xhigh_po w=0.35 l=566.06
 
 * trim segments, 248 kohm a step (0.5 % of the string)
 * They are twice as wide as the top leg, which halves their mismatch. The 16-step segment alone
@@ -33,9 +24,9 @@ xrt20 t19 trim_top vss sky130_fd_pr__res_xhigh_po w=0.35 l=283.03
 * Binary weights, the smallest next to the tap. A high short input shorts its segment. At code 0
 * the top level shorts the four small segments and keeps the 16-step one, so the string is the
 * untrimmed 49.6 Mohm, and each code step adds or removes one unit.
-* Each segment is one device of twice the old length. Split in halves, the midpoint of a shorted
-* segment carries no current, and at power-up one settled at -4e9 V in the poly model's false
-* state, with 0.7 mA flowing back into the supply.
+* Each segment is one device. Split in halves, the midpoint of a shorted segment carries no
+* current, and at power-up one settled at -4e9 V in the poly model's false state, with 0.7 mA
+* flowing back into the supply.
 xrs4 trim_top s4 vss sky130_fd_pr__res_xhigh_po w=0.7 l=1280.1
 xrs3 s4 s3 vss sky130_fd_pr__res_xhigh_po w=0.7 l=640.06
 xrs2 s3 s2 vss sky130_fd_pr__res_xhigh_po w=0.7 l=320.06
@@ -55,18 +46,12 @@ xsw0 s1 short0 tap_normal vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * bottom leg, 4.02 Mohm
 * The bottom leg is drawn 1.41 um wide (0.07 % sigma against the top leg's 0.11 %), which
 * keeps the tap ratio sigma near 0.11 %. Its lengths set the tap ratios.
-xrm1a tap_normal m1h vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
-xrm1b m1h m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
-xrm2a m1 m2h vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
-xrm2b m2h tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=256.56
-xrb1a tap_test b1h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb1b b1h b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb2a b1 b2h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb2b b2h b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb3a b2 b3h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb3b b3h b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb4a b3 b4h vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
-xrb4b b4h vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=209.28
+xrm1 tap_normal m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=513.12
+xrm2 m1 tap_test vss sky130_fd_pr__res_xhigh_po w=1.41 l=513.12
+xrb1 tap_test b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=418.56
+xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=418.56
+xrb3 b2 b3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=418.56
+xrb4 b3 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=418.56
 
 * trip_test pull-down
 * w=0.42 l=20 stops ngspice at ss (Pclm is not positive), so the leaker is 0.55 wide.

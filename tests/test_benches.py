@@ -24,25 +24,25 @@ def step_waves(dip_mv=3.0, well_low=0.05):
 
 
 def test_step_assertion_time():
-    result = dict(step.measure_waves(*step_waves()))
+    result = dict(step.measure_all(*step_waves()))
     # timed from where the supply leaves 1.8 V
     assert result["assert_us"] == pytest.approx(20, abs=1)
 
 
 @pytest.mark.parametrize("dip_mv", [1.5, 3.0])
 def test_step_vref_departure(dip_mv):
-    result = dict(step.measure_waves(*step_waves(dip_mv=dip_mv)))
+    result = dict(step.measure_all(*step_waves(dip_mv=dip_mv)))
     assert result["vref_dev_mv"] == pytest.approx(dip_mv, rel=0.02)
 
 
 def test_step_vref_departure_counts_a_rise():
     time, vdd, reset_n, vref, nwell_cmp = step_waves(dip_mv=-2.0)
-    assert dict(step.measure_waves(time, vdd, reset_n, vref, nwell_cmp))["vref_dev_mv"] == \
+    assert dict(step.measure_all(time, vdd, reset_n, vref, nwell_cmp))["vref_dev_mv"] == \
         pytest.approx(2.0, rel=0.02)
 
 
 def test_step_well_figures():
-    result = dict(step.measure_waves(*step_waves(well_low=0.05)))
+    result = dict(step.measure_all(*step_waves(well_low=0.05)))
     # 50 mV below 1.8 V before the fall, 450 mV above 1.3 V after it
     assert result["well_low_mv"] == pytest.approx(50, abs=1)
     assert result["well_high_mv"] == pytest.approx(450, abs=1)
@@ -51,7 +51,7 @@ def test_step_well_figures():
 def test_step_without_release_fails():
     time, vdd, reset_n, vref, nwell_cmp = step_waves()
     with pytest.raises(Exception, match="not released"):
-        step.measure_waves(time, vdd, np.zeros_like(vdd), vref, nwell_cmp)
+        step.measure_all(time, vdd, np.zeros_like(vdd), vref, nwell_cmp)
 
 
 def test_step_without_vref_column_fails(tmp_path):

@@ -119,3 +119,14 @@ where it was a bench of the project.
 - **A planted fault that no longer applied.** The divider's bottom leg changed length with the new test tap, so the fourth release's planted fault `divider_leg_slip.patch` no longer matched its lines and would have failed to apply. It was written again against the new leg, with the same slip.
 - **A latch bit cleared in one time step.** In the CI run on commit 31d4a72, the trim bench's tt sample 14 read its fourth trial with the latch at code 0 instead of +2. Bit 1 had fallen from 1.505 V to 0 in the 0.4 µs step in which the comparator flipped, with trim_load low, the kick at 0 V and nothing else in the circuit to clear it. The deck had set `xtrtol` to 7, as the selftest deck does for speed. Run again with trtol at 1, the value that ngspice gives any deck with XSPICE devices, the bit held, and a 20 fF capacitor on each latch node did not help at 7, so it was the time-step control and not the circuit. The trim deck now keeps trtol at 1, at no cost in run time. The selftest deck still runs at 7; it holds code 0 and reads no trip, so a flipped bit there would move its test trip by one step and not change its verdict.
 - **CI over its 30 minutes.** The first full CI run with the trim (commit 31d4a72) took 35 minutes on 8 cores: the trim bench's 39 runs took about 70 core-minutes, the latch's 43 devices made every whole-detector run about 30% slower (184 to 227 MOSFETs), and the planted divider fault ran the model bench, now with two transistor ramps, in two rounds of about 2.7 minutes. Four changes brought it to 21 min 8 s (the CI run on commit 70f70e8) without dropping a row's corner or sample: a mismatch sample of the ramp bench leaves out the rests and the final release, which only the nominal runs' rows read; the model and trim benches run the ramp deck's falling search alone (`rising=0`); the trim tester polls reset_n for each release instead of waiting fixed times; and the model's own trips moved to a bench of their own (`modelfit`), which the divider fault reruns without the transistor ramps. The trim bench's hysteresis row went with the rising search; the hysteresis at the codes is read in the curve runs instead (see Trim code in the design notes).
+
+## Sixth release: quiet comparator inputs
+
+- **vref still moved 2.5 to 3.6 mV with the well held.** With the pair's well on `nwell_cmp` through a 4/0.5 diode, vref's dip on the step bench fell from about 16 mV to 2.5, 2.7 and 3.6 mV (ss_cold, tt, ff_hot), still over the 2 mV budget. Scratch runs that cut one path at a time (the comparator's input, the mux and the test buffer taken off vref, the well tied to an ideal 1.8 V) each changed it by under 0.1 mV. The rest was the reference's own answer: the PTAT core's gate drive fell 20 mV short during the 10 us fall, and the mirror current sagged with it. The test buffer's input device added another 0.5 mV until its well went to `nwell_cmp` too. A pbias decoupling of 7.2 pF (60 × 60 um) brought vref to 1.2 to 1.4 mV but left pbias overdriven longer after every start-up kick, and the reset after a dip at ff_hot fell from 315 to 247 us. The design now has 0.8 pF on pbias and 28.8 pF on vref (four 60 × 60 um MIMs), which gives 1.1 to 1.3 mV and a reset of 309 us in the same scratch runs.
+- **A short well diode let the well go at ff_hot.** The 4/0.5 lvt diode leaked about 14 nA back into vdd at ff, 70 C once the well sat 0.5 V above it, and the well fell from 1.8 V to 1.33 V within 200 us of the step bench's fall, so vref still moved 2.9 to 3.6 mV there. A 4/1 diode holds the well at 1.72 V 200 us after the fall.
+- **The well cannot sit within 20 mV of vdd at ss and 0 C.** The pair's source and drain junctions take about 2.6 pA a device from the well at ss and 0 C, about 26 pA in all with the test buffer's pair. A diode's forward current at a small drop and its reverse leakage after a fall are in a fixed ratio (about e^(V/nUT)), so a diode that carries 26 pA within 20 mV at ss and 0 C leaks some 50 times more at ff and 70 C and lets go of the well after a fall. Three diodes were run on the wellhold bench after 2 s at ss, 0 C and 1.1 V: 4/1 left the well 118 mV low, 4/0.5 81 mV, and 40/0.5 57 mV, which let vref move 7.1 mV on the step at ff_hot. The design keeps 4/1. The row stays open (see the design notes, Input well).
+- **The latch's resistors at a larger tail left the input pair 40 mV.** With the tail at 150 nA and the latch's source resistors unchanged, each latch device drew 37.5 nA, its resistor dropped about 80 mV, and the pair's source-drain voltage at 1.1 V, ff and 70 C fell from 58 to 40 mV. The hysteresis at ff_hot and 70 C fell to 25.5 mV. The resistors now scale inversely with the latch's current (2/3 of their length), which gives 60 mV and 33 mV.
+- **Moving the extra tail current into the sinks.** Holding the latch at 25 nA a side with the sinks taking the rest restored the headroom, but the pair's larger transconductance against the same latch shrank the hysteresis to 8 to 18 mV and the lag on a 1 V/ms fall did not improve (41.9 mV at ss, 0 C). Dropped.
+- **Trim segments split in halves.** A first halved-current divider drew every segment as two devices in series. The midpoint of a shorted segment carries no current, and in the ramp bench's tt sample 2 one settled near −4e9 V in the poly model's false state, with 0.7 mA flowing back into the supply, so the search's held level ended 0.7 mV off its target and the post refused the run. The trim segments are single devices of twice the length; the top and bottom legs, whose midpoints carry the string's current, stay in halves.
+- **The tap lagged the supply without the pair's well coupling.** With the well held, the tap's 1.4 pF all went to quiet nodes, and at the halved current (3.7 Mohm behind the tap) vtap lagged a 1 V/ms fall by 5 mV at vdd, which cost the fallrate trip 5 mV. A 7 × 7 um MIM from vtap to vdd balanced tt and ss_cold but made the tap lead at ff_hot, so it is 6 × 6 um.
+- **Scratch runs without the run's .spiceinit.** The first scratch reruns of sign-off decks ran ngspice without the `ngbehavior=hsa` of the run folder's `.spiceinit`, and the tt sample 2 false state above did not show. Every scratch run since sets HOME to the run's spice folder.
