@@ -8,7 +8,11 @@ from a review of the first release with decks outside the project, and from its 
 releases. R14 to R16 came from a review of the third release with supply cases run outside the
 project. P1 to P5 are faults found in the plan of the trim code and the early warning before any of
 it was built. The fifth release built the trim, so P1, P3 and P5 name its benches and rows; P2
-and P4 belong to the early warning, and their tests are the release that will build it.
+and P4 belong to the early warning, and their tests are the seventh release, which builds it.
+R17 to R19 came from a review of the fourth release with the project's benches, probes of vref
+and vtap and supply decks outside the project, and Q1 to Q5 from a reading of the plan for quiet
+comparator inputs and the early warning. The sixth release built the quiet inputs (R17 to R19,
+Q1 and Q2); Q3 to Q5 belong to the early warning.
 A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
 
 .. list-table::
@@ -236,7 +240,8 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
        vtap follows r·vdd on any edge. It slows the assertion on a real fall, which now waits
        for vref to recover from its own dip.
      - bench fastedge, row fastedge_edges at every corner; step (row fall_assert) and fallrate
-       (row fall_rate) for its cost
+       (row fall_rate) for its cost. The sixth release removed the capacitor with the coupling
+       itself (R17), and fastedge still holds with the new tap compensation to vdd.
    * - P1
      - A trim code held in a register cleared by reset_n returns to 0 on every sag, because the
        fuse read-out runs only after reset_n releases, so a part trimmed up cycles through resets
@@ -254,7 +259,7 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
        17 mV of sigma and its trimmed rising trip reaches 1.69 to 1.71 V.
      - serious
      - A three-bit tap select of the warning's own, searched on warn_n after the reset's code.
-     - the sixth release
+     - the seventh release (the early warning)
    * - P3
      - One reading a bit at 1.50 V returns the code just below 1.50 V, and a walk that verifies
        reads a few millivolts below the static trip, so an ss part trimmed at 27 C and verified
@@ -273,7 +278,7 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - moderate
      - Static hysteresis for both comparators, the warning's tail at least half of the reset's,
        and a stage variant where its ratio must differ.
-     - the sixth release
+     - the seventh release (the early warning)
    * - P5
      - A search with one power-up for each trial takes 204 transients for 30 tt samples and the
        three corners, 8.5 to 17 min on 8 cores on top of the present CI.
@@ -283,3 +288,79 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - bench trim: one search transient and one ramp run a sample, with ``tb/trim_tester.sv`` in
        d_cosim (rows trim_fall_samples and trim_errors_samples at tt in CI, ``make trimsamples``
        at ss_cold and ff_hot)
+   * - R17
+     - The input pair's gates couple to their n-well at vdd with 0.51 to 0.60 pF a side. The
+       compensated tap followed the supply, but vref, on 14.4 pF, took about 3.5% of every step:
+       on the step bench's fall it dipped 16.1 to 17.3 mV, and the flag waited 29.7, 44.6 and
+       18.4 us at tt, ss_cold and ff_hot, and 34.9 to 51.9 us over 30 samples at ss_cold.
+     - serious
+     - The pair's n-well, and the test buffer's input pair's, on ``nwell_cmp``, charged from vdd
+       by an lvt diode with its body on the node and held by 5 pF of MIM; the vtap MIM to vss
+       removed and a small one to vdd added; vref's hold capacitance doubled and pbias's
+       decoupling raised to 0.8 pF against the reference's own answer to the fall.
+     - step at every corner: rows vref_step (vref within 2 mV of its settled value at 1.3 V) and
+       fall_assert, stretch row fall_assert_design (35 us), row fall_assert_samples_ss (30
+       samples at ss_cold); fastedge_edges; ramp rows pair_vsd_ramp and the printed well figures,
+       slowup row pair_vsd_slowup; the second draw at ss_cold outside CI
+   * - R18
+     - The trip at 1 V/ms was 1.408 V at ss_cold and 0 C, and 6 of 30 samples at ss_cold tripped
+       below 1.40 V (1.388 V lowest). About 40 mV of it was the comparator's regeneration lag.
+     - serious
+     - Held well (R17); the lag found to belong to the tail (doc/design.md, Trip on a 1 V/ms
+       fall), which went from 100 to 150 nA, paid by a divider at half the current and half the
+       second stage's current, with a tap compensation to vdd; 1.421 V at ss_cold and 0 C. Three
+       attempts leave the second draw's lowest sample at 1.389 to 1.393 V, so that figure stays
+       on the pending list.
+     - fallrate rows fall_rate (every corner, 0, 27 and 70 C) and fall_rate_samples_ss (30
+       samples at ss_cold); the second draw outside CI, recorded in doc/design.md
+   * - R19
+     - A second draw of 30 samples at ff_hot (seed 7) read falling trips up to 1.5912 V and
+       hysteresis down to 22.8 mV, and the ff_hot hysteresis sat about 7 mV below tt and
+       ss_cold.
+     - moderate
+     - The cross-coupled ratio at 1.1785, which puts the lowest ff_hot and the highest ss_cold
+       hysteresis sample about equally far inside the window; every sample row run on a second
+       draw (seed 7) outside CI and recorded.
+     - ramp rows hyst_samples_tt, hyst_samples_ss, hyst_samples_ff, trip_samples_ss and
+       trip_samples_ff; ``signoff sim ... --seed 7`` of ramp, step and fallrate, doc/design.md
+       (Second draw)
+   * - Q1
+     - A resistor or pseudo-resistor from vdd slow enough to hold the well through a 500 us fall
+       lags the 100 us power-up: the well reaches about 18 mV, the pair's sources are
+       forward-biased, and the release comes 2 to 5.5 ms late.
+     - serious
+     - An lvt diode with its body on ``nwell_cmp`` follows every rise at once, and 5 pF of MIM
+       keeps the gates from pulling the node. A diode cannot also hold the well within 20 mV of
+       vdd at DC at ss and 0 C, where the pair's junctions take 26 pA from it, so row well_dc
+       stays on the pending list (118 to 138 mV there, 0.6 to 0.9 mV at ff_hot and 70 C).
+     - ramp row startup_release and slowup rows at every corner; wellhold row well_dc at 1.1,
+       1.8 and 1.95 V and 0, 27 and 70 C; rows pair_vsd_ramp and pair_vsd_slowup
+   * - Q2
+     - Holding the well removes only about 7 mV of the 1 V/ms error, and cutting the lag from 40
+       to 30 mV costs 43 to 100 nA of comparator current, past the reset path's 300 nA.
+     - serious
+     - The lag was found to belong to the tail, and the current came from the divider and the
+       second stage, not from the warning's share: 293 nA at tt and code 0.
+     - fallrate rows, idle row idd and idd_trim_pins; the tail and second-stage sweep in
+       doc/design.md
+   * - Q3
+     - warn_n is low whenever reset_n is low, so a self-test that asserts both with trip_test
+       cannot see a warning output stuck high, and the sequencer reports pass.
+     - serious
+     - The warning's test tap gets its own select (``warn_test``), checked with reset_n high
+       before trip_test; the self-test bench includes a stuck-high warning.
+     - the seventh release (the early warning)
+   * - Q4
+     - At 1 V/ms the lead of warn_n is the separation less the difference of the lags. A
+       half-current warning lags 17 to 40 mV more than the reset at ss_cold, so 70 mV of
+       separation gives 20 to 66 us.
+     - serious
+     - The warning's lag at ss_cold at most the reset's plus 20 mV, and the lead judged on 30
+       samples at ss_cold.
+     - the seventh release (the early warning)
+   * - Q5
+     - A trimmed warning falling trip of 1.645 V plus 60 mV of hysteresis is 1.705 V, above a
+       1.8 V rail's −5%.
+     - moderate
+     - Warning hysteresis 20 to 55 mV, about 35 mV design.
+     - the seventh release (the early warning)

@@ -1,8 +1,8 @@
 # Dipvane
 
-Dipvane is a nanopower brown-out detector for the always-on 1.8 V rail of a wearable patch, built on SKY130. Its active-low flag `reset_n` is held low while the rail is below 1.50 V and released a short time after the rail comes back. It runs from the rail it watches, draws about 270 nA, needs no external reference and no clock, and has a test mode in which the production tester reads the reference on a pin and forces a trip. A five-bit trim code, loaded from the SoC's fuses into a latch of the IP's own, moves the trip in steps of about 7.5 mV, and the production tester finds the code with a five-step search at 1.50 V; code 0, blank fuses, is the untrimmed detector.
+Dipvane is a nanopower brown-out detector for the always-on 1.8 V rail of a wearable patch, built on SKY130. Its active-low flag `reset_n` is held low while the rail is below 1.50 V and released a short time after the rail comes back. It runs from the rail it watches, draws about 290 nA, needs no external reference and no clock, and has a test mode in which the production tester reads the reference on a pin and forces a trip. A five-bit trim code, loaded from the SoC's fuses into a latch of the IP's own, moves the trip in steps of about 7.5 mV, and the production tester finds the code with a five-step search at 1.50 V; code 0, blank fuses, is the untrimmed detector.
 
-The rail is divided by a res_xhigh_po string and compared with a reference from a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased by a resistor-less PTAT current source. A two-stage comparator with a positive-feedback load gives the hysteresis, and a reset driver holds the flag low until the bias has started and a timer has run out. A capacitor on the divider's tap matches its resistive ratio, so a fast fall that stays above the trip does not reset the part, and the PTAT source's start-up leg kicks again after any brown-out. The trim segments sit in the divider above both taps, shorted by NMOS switches from the trim latch, which only the start-up leg's kick clears, so a sag that asserts reset_n keeps the code and a power cycle brings back code 0.
+The rail is divided by a res_xhigh_po string and compared with a reference from a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased by a resistor-less PTAT current source. A two-stage comparator with a positive-feedback load gives the hysteresis, and a reset driver holds the flag low until the bias has started and a timer has run out. The comparator's input pair sits in an n-well of its own, `nwell_cmp`, which a diode charges from the rail and a capacitor holds when the rail falls, so a fast fall does not drag the comparator's inputs with it: the flag asserts within 11 to 20 µs of a fall from 1.8 to 1.3 V in 10 µs, and a fast fall that stays above the trip does not reset the part. The PTAT source's start-up leg kicks again after any brown-out. The trim segments sit in the divider above both taps, shorted by NMOS switches from the trim latch, which only the start-up leg's kick clears, so a sag that asserts reset_n keeps the code and a power cycle brings back code 0.
 
 ```
  ┌─────────────┐
@@ -13,8 +13,8 @@ The rail is divided by a res_xhigh_po string and compared with a reference from 
              │ ref_core ├────┬────►│ inn        │           │ reset_driver │
              └──────────┘    │     │ comparator ├──────────►│ timer, clear ├──► reset_n
              ┌──────────┐    │  ┌─►│ inp        │           └──────────────┘
- trip_test ─►│ divider  ├────┼──┤  └────────────┘
-             └────▲─────┘    │  │ vtap
+ trip_test ─►│ divider  ├────┼──┤  └─────▲──────┘
+             └────▲─────┘    │  │ vtap   └── nwell_cmp: diode from vdd, 5 pF, also the test buffer's pair
                   │          ▼  ▼
                   │       ┌──────────┐  mux_out  ┌─────────────┐
  test_sel ────────┼──────►│ test_mux ├──────────►│ test_buffer ├──► atest

@@ -1,8 +1,8 @@
 # Dipvane brown-out detector
 
-Dipvane watches the 1.8 V always-on rail of a wearable patch on SKY130 and holds its active-low flag `reset_n` low while the rail is below 1.50 V. It runs from the rail it watches, draws about 270 nA at 1.8 V and 27 C, needs no external reference and no clock, and releases the flag a timer delay (t_ready) after the rail comes back. Untrimmed (code 0, blank fuses) its falling trip lies within 1.40 to 1.60 V over process, temperature and mismatch; a five-bit trim code, found by the production tester and loaded from the SoC's fuses into a latch of the IP's own, brings it within 1.485 to 1.515 V (see Trimming). A test mode lets the production tester read the reference on a pin and force a trip, and a small synthesised sequencer runs that trip test from the tester's clock and reports pass on a pin.
+Dipvane watches the 1.8 V always-on rail of a wearable patch on SKY130 and holds its active-low flag `reset_n` low while the rail is below 1.50 V. It runs from the rail it watches, draws about 290 nA at 1.8 V and 27 C, needs no external reference and no clock, and releases the flag a timer delay (t_ready) after the rail comes back. Untrimmed (code 0, blank fuses) its falling trip lies within 1.40 to 1.60 V over process, temperature and mismatch; a five-bit trim code, found by the production tester and loaded from the SoC's fuses into a latch of the IP's own, brings it within 1.485 to 1.515 V (see Trimming). A test mode lets the production tester read the reference on a pin and force a trip, and a small synthesised sequencer runs that trip test from the tester's clock and reports pass on a pin.
 
-The rail is divided down by a res_xhigh_po string and compared with a reference made by a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased from a resistor-less PTAT current source. A two-stage comparator with a degenerated positive-feedback load gives the hysteresis. A reset driver holds the flag low until the bias has started and the timer has run out, and a supply-loss clear empties the timer on a dip that is too fast for the comparator. The clear acts on a drop below the supply's recent peak, so on a slow fall only the comparator clears the timer. A capacitor on the divider's tap keeps the tap at its share of the supply on fast edges, so a fast fall that stays above the trip does not reset the part. The trim code shorts binary segments of the divider above both taps, and the latch that holds it is cleared only by the start-up leg's kick, that is by a supply loss deep enough to stop the bias, never by reset_n.
+The rail is divided down by a res_xhigh_po string and compared with a reference made by a self-cascode pair of nfet_01v8 and nfet_01v8_lvt, biased from a resistor-less PTAT current source. A two-stage comparator with a degenerated positive-feedback load gives the hysteresis. A reset driver holds the flag low until the bias has started and the timer has run out, and a supply-loss clear empties the timer on a dip that is too fast for the comparator. The clear acts on a drop below the supply's recent peak, so on a slow fall only the comparator clears the timer. The comparator's input pair sits in an n-well of its own (`nwell_cmp`), charged from the rail by a diode and held by a capacitor when the rail falls, so a fast fall does not drag the comparator's inputs along, and a small capacitor from the divider's tap to the rail keeps the tap at its share of the supply on fast edges. The flag therefore asserts within about 20 µs of a fast fall below the trip, and a fast fall that stays above the trip does not reset the part. The trim code shorts binary segments of the divider above both taps, and the latch that holds it is cleared only by the start-up leg's kick, that is by a supply loss deep enough to stop the bias, never by reset_n.
 
 ```
  vdd ──┬──────────────┬──────────────────────────────┬───────────────┐
@@ -22,6 +22,7 @@ The rail is divided down by a res_xhigh_po string and compared with a reference 
 
  trim[4:0], trim_load ──► trim_latch ──► code, to the divider's trim switches above both taps
  kick, from ptat_source ──► trim_latch: cleared to code 0 on a supply loss, never by reset_n
+ vdd ──► diode ──► nwell_cmp, with 5 pF to vss: the n-well of the comparator's and the test buffer's input pairs
 ```
 
 ## Pins

@@ -17,7 +17,7 @@ The ACM figures come from the equations of sections II and III, on a first desig
 | alpha (eq. 13) | 0.97 |
 | k (eq. 12) | 0.04 |
 
-The final reference runs four times that current, with four mirror legs a side and M2 four times as wide (W 19.2). The extra current is there for speed. The comparator's input gates couple to their n-well at vdd, so a fast supply fall drags vref down, and with 11.5 nA the reference needed about 25 µs to recover (see the design failures). M1 at four times the width (13.4 µm) drifted by 99 ppm/C, because the wider device has a lower specific current per square. refdrift puts zero drift at W = 15.0 µm, so the inversion levels stay within about 12% of the table. Vref is 122.7 mV at tt, 27 C and 1.8 V, with 5.3 ppm/C over 0 to 70 C (refdrift, tt, schematic). Two 7.2 pF MIM capacitors at the top level hold vref against the coupled charge.
+The final reference runs four times that current, with four mirror legs a side and M2 four times as wide (W 19.2). The extra current was put there for speed in the first release, when the comparator's input gates coupled vref to their n-well at vdd and a fast supply fall dragged it down; with 11.5 nA the reference needed about 25 µs to recover (see the design failures). The well now sits on a node of its own (see Input well). M1 at four times the width (13.4 µm) drifted by 99 ppm/C, because the wider device has a lower specific current per square. refdrift puts zero drift at W = 15.0 µm, so the inversion levels stay within about 12% of the table. Vref is 122.7 mV at tt, 27 C and 1.8 V, with 5.3 ppm/C over 0 to 70 C (refdrift, tt, schematic). Four 7.2 pF MIM capacitors at the top level (28.8 pF) hold vref. With the input well held, what is left of vref's movement on a fast fall is the reference's own answer to the supply: the PTAT core's gate drive falls about 20 mV short while the supply falls 0.5 V in 10 µs, and the mirror current sags with it. With 14.4 pF that moved vref by 2.5 to 2.7 mV on the step bench, with 28.8 pF by 1.1 to 1.3 mV (row vref_step).
 
 The series pairs are needed because the kit's models stop at L = 20 µm. The mirror legs are longer than the w=2 l=8 unit, and the higher threshold of the longer channel gives them 0.57 of the unit current.
 
@@ -31,7 +31,7 @@ The bias is a resistor-less self-biased source with two pairs of nfet_01v8. A we
 
 A unit copy, `sky130_fd_pr__pfet_01v8 w=2 l=8` with source and bulk at vdd and gate at `pbias`, gives I0 = 10.0 nA at tt, 27 C and 1.8 V. It falls to 9.4 nA at 1.5 V and 8.3 nA at 1.1 V, and goes from 9.1 nA at 0 C to 11.4 nA at 70 C. Its sigma under mismatch is 9.5 %. The core draws 30.1 nA, three branches of I0, against the 20 nA first planned, because the weak pair and the self-cascode pair each need a branch of their own.
 
-The start-up leg holds a sense node low with a 16 × 16 µm MIM capacitor (about 0.5 pF). While it is low, an inverter drives `kick`, which turns on a long pull-down on `pbias`. Current into `nstart` alone cannot start the core, because the self-cascode pair stays off with its gate at 0 V, so the pull on `pbias` is what turns on every branch. Four unit copies charge the sense node once the source runs, and the leg turns off. A stack of six long NMOS, gated by `kick`, holds the sense node down against those copies while the supply is too low for them, so on a slow power-up the kick stays on until 0.87 V (ff, 70 C), 0.99 V (tt) and 1.06 V (ss, 0 C), where the core can hold its own current. The first leg let go near 0.8 V with the core at about 1% of its current. Two diodes clamp `kick` near 1.4 V, so a kick on a fast supply rise cannot overdrive `pbias` for long. `pbias` has a 200 fF MIM capacitor to vdd, so it follows a supply step.
+The start-up leg holds a sense node low with a 16 × 16 µm MIM capacitor (about 0.5 pF). While it is low, an inverter drives `kick`, which turns on a long pull-down on `pbias`. Current into `nstart` alone cannot start the core, because the self-cascode pair stays off with its gate at 0 V, so the pull on `pbias` is what turns on every branch. Four unit copies charge the sense node once the source runs, and the leg turns off. A stack of six long NMOS, gated by `kick`, holds the sense node down against those copies while the supply is too low for them, so on a slow power-up the kick stays on until 0.87 V (ff, 70 C), 0.99 V (tt) and 1.06 V (ss, 0 C), where the core can hold its own current. The first leg let go near 0.8 V with the core at about 1% of its current. Two diodes clamp `kick` near 1.4 V, so a kick on a fast supply rise cannot overdrive `pbias` for long. `pbias` has a 0.8 pF MIM capacitor (20 × 20 µm) to vdd, so it follows a supply step. It was 0.2 pF until the sixth release. More decoupling keeps the mirror current steadier on a fall, but it also holds pbias overdriven longer after a start-up kick, which charges the reset timer faster: with 7.2 pF the reset after a dip at ff_hot fell from 315 to 247 µs in scratch runs, with 0.8 pF it reads 309 µs.
 
 On the 10 ms power-up of slowup (scratch decks with a unit-copy probe, schematic), the bias and the reference settle at these supplies:
 
@@ -52,13 +52,34 @@ The sense capacitor is 16 × 16 µm so that the copies of a collapsed core (0.5 
 
 ## Divider
 
-The divider is a res_xhigh_po string of about 24.8 Mohm at code 0, which draws about 73 nA at 1.8 V. The top leg is ten 0.35 µm wide segments of 283 µm, followed by the five trim segments (see Trim code), which hold 16 of their 31 units at code 0, so the string above the tap is 22.9 Mohm as in the fourth release. The bottom leg is 1.41 µm wide, because it sets the ratio's mismatch, and holds the normal tap at r = 0.0803 and the test tap at 0.62·r below it. A transmission-gate pair, selected by trip_test, puts one tap onto `vtap`. With trip_test high the falling trip moves to about 2.4 V at code 0 (the normal trip divided by 0.62), 2.2 V at code −16 and 2.6 V at code +15, so a part at 3 sigma stays above the 1.95 V top of the supply range at every code. The testtap bench checks the lowest code at every corner (row test_tap_lowest_code). By hand from the kit's 4.64 %·µm, the ratio sigma is about 0.16 %.
+The divider is a res_xhigh_po string of about 49.6 Mohm at code 0, which draws about 36 nA at 1.8 V. The top leg is ten 0.35 µm wide segments of 566 µm, followed by the five trim segments (see Trim code), which hold 16 of their 31 units at code 0. The bottom leg is 1.41 µm wide, because it sets the ratio's mismatch, and holds the normal tap at r = 0.0803 and the test tap at 0.62·r below it. A transmission-gate pair, selected by trip_test, puts one tap onto `vtap`. With trip_test high the falling trip moves to about 2.4 V at code 0 (the normal trip divided by 0.62), 2.2 V at code −16 and 2.6 V at code +15, so a part at 3 sigma stays above the 1.95 V top of the supply range at every code. The testtap bench checks the lowest code at every corner (row test_tap_lowest_code). By hand from the kit's 4.64 %·µm, the ratio sigma is about 0.11 %.
+
+Until the sixth release the string drew 73 nA, with every device half as long. It gave half its current to the comparator's tail (see Comparator), and each device doubled in length, so the ratio keeps the same end resistances. The string stays in ten and six devices, because the poly model is slow: drawn as twenty and twelve halves, a whole-detector ramp ran about 60% longer. The trim segments are single devices for another reason. Drawn in halves, the midpoint of a shorted segment carries no current, and in one mismatch sample it fell into the poly model's false state at −4e9 V (see the design failures).
 
 To move the trip, scale the six bottom-leg lengths together. For a ratio r the scale is (r/(1−r)) divided by its present value, 0.0873.
 
-The tap is compensated for the comparator's input pair, whose gates couple vtap to vdd through their n-well with 0.51 to 0.60 pF over the corners and supplies (AC scratch deck on the extracted cmp_pair). With only the divider's 1.85 Mohm behind the tap, a 1 µs fall from 1.95 V to 1.61 V dragged vtap from 157 mV to −24 mV at ff_hot and reset the part, although 1.61 V is above every falling trip. A 57 × 57 µm MIM capacitor from vtap to vss makes the tap's capacitive ratio match its resistive one, about 1/r − 1 = 11.4 times the coupling, so vtap follows r·vdd on any edge. It is placed in `ip/dipvane.spice` beside the vref hold capacitors, because it balances the comparator's load, and because the model bench walks the divider with the comparator's supply held, where a capacitor in the divider would only add lag.
+The tap sees about 1.4 pF: the input pair's gate, the switches and the string's own capacitance. Since the sixth release the pair's well no longer follows vdd, so all of it goes to quiet nodes, and behind the 3.7 Mohm of the halved string the tap lagged a 1 V/ms fall by 5 mV at vdd. A 6 × 6 µm MIM from vtap to vdd, about three quarters of r/(1 − r) times the tap's capacitance, makes the tap follow r·vdd within about 1 mV at vdd on that fall. A 7 × 7 µm one balanced tt and ss_cold and made the tap lead at ff_hot, and a tap that leads could reset the part on a fast fall above the window, so we stay under the balance (fastedge, 0 edges at every corner). The fourth release's 57 × 57 µm MIM from vtap to vss balanced the opposite coupling, that of the pair's gates to a well at vdd, and went with it.
 
-The MIM reads 11% low at ff_hot and 11% high at ss_cold, so we sized it at the ff_hot balance (5.7 pF), which leaves tt and ss_cold 12% and 21% over-compensated. Over-compensation makes vtap lag. On a rise that does no harm, because vref moves by only about 3.5% of the step, but it slows the assertion on a real fall. vref still dips with the supply, so the step assertion now waits for vref to recover: 29.6 µs at tt and 44.5 µs at ss_cold against 50 µs allowed, where it was 7 and 9 µs. The trip on a 1 V/ms fall is 9 to 16 mV lower than before, because the coupling no longer leads the tap, and at ss_cold and 0 C it is 1.408 V against the 1.40 V limit (step and fallrate at every corner, `signoff sim` on commit e568370).
+## Input well
+
+The input pair works in deep weak inversion, where most of each gate's capacitance (0.51 to 0.60 pF a side) goes to the n-well rather than to the channel. With the well at vdd, both inputs were coupled to the supply, and on the step bench's fall from 1.8 to 1.3 V in 10 µs vref dipped 16 to 17 mV and the flag waited for it to recover, up to 44.6 µs at ss_cold. So the pair's well, and that of the test buffer's input pair, which the mux keeps on vref while test_sel is low, sit on a node of their own, `nwell_cmp`. A pfet_01v8_lvt diode (W 4 / L 1) with its body on `nwell_cmp` charges the node from vdd, and a 50 × 50 µm MIM (5 pF) holds it. The node follows every rise through the diode, so after a 100 µs power-up the well is up with the supply and the pair's sources are never forward-biased into it, which a resistor from vdd slow enough to hold a fall could not give. On a fall the diode is reversed and the node droops only by leakage. In scratch runs of the step deck, 200 µs after the fall the well was still 0.33 V above the supply at ss_cold and 0.44 V at tt, and it had fallen by 80 mV at ff_hot, where the diode leaks most. A 4 / 0.5 diode lost the well within 200 µs at ff_hot.
+
+The figures below are from `signoff run signoff/dipvane.toml` on commit 5858dc4 (extracted core), whose well and comparator are those of the release.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| vref's largest departure from its settled value at 1.3 V, step bench (row vref_step, at most 2 mV) | 1.24 mV | 1.10 mV | 1.31 mV |
+| Step assertion (row fall_assert, design 35 µs) | 14.3 µs | 19.6 µs | 10.8 µs |
+| Well above the supply after the step's fall | 442 mV | 329 mV | 492 mV |
+| Well below vdd 3 ms after a 100 µs power-up | 54 mV | 168 mV | 0.9 mV |
+| Well below vdd after 2 s at 1.1, 1.8 and 1.95 V, wellhold, corner's temperature (row well_dc, at most 20 mV) | 22 to 34 mV | 117 to 138 mV | 0.6 to 0.9 mV |
+| Pair source-drain voltage while the flag is released, ramp at 0, 27 and 70 C (row pair_vsd_ramp) | 216 to 272 mV | 246 to 301 mV | 186 to 244 mV |
+| The same on the 10 ms power-up, slowup (row pair_vsd_slowup) | 252 mV | 300 mV | 194 mV |
+| Well below and above vdd while the flag is released, ramp at the corner's temperature | 168 and 274 mV | 279 and 235 mV | 70 and 334 mV |
+
+The ramp's falling search walks down from 1.8 V, so it reads the static falling trip with the well 0.23 to 0.38 V above the supply. With the well tied to vdd in scratch runs of the same decks (commit eef8b0e, ramp at tt 27 C, ss_cold 0 C and ff_hot 70 C), the falling trip moved by −0.4, 0 and +0.8 mV and the rising trip by at most 0.4 mV, because the well is common to both sides of the pair.
+
+The well cannot be held within 20 mV of vdd at DC at every corner, and row well_dc stays open. At ss and 0 C the pair's source and drain junctions take about 2.6 pA a device from the well, about 26 pA with the test buffer's pair, and the diode must carry that. A diode's forward current at a small drop and its reverse leakage after a fall are in a fixed ratio, about e^(V/nUT), whatever its size, so a diode that carries 26 pA within 20 mV at ss and 0 C leaks some 50 times more at ff and 70 C and lets the well go after a fall. We ran three diodes on the wellhold bench at ss_cold, 0 C and 1.1 V, 2 s after power-up: 4 / 1 left the well 118 mV low, 4 / 0.5 81 mV and 40 / 0.5 57 mV, and with 40 / 0.5 vref moved 7.1 mV on the step at ff_hot. The design keeps 4 / 1. A well 118 to 138 mV below vdd at ss and 0 C costs nothing that a row sees: the well's job at DC is to lift the pair's source with the body effect at 1.1 V, ff and 70 C, where the diode holds it within 0.6 mV and the pair keeps 60 mV of source-drain voltage (wellhold after 2 s at 1.1 V, same run), and at ss and 0 C the pair has 199 mV there (wellhold, same run).
 
 ## Trim code
 
@@ -104,19 +125,48 @@ No sample failed, and no run counted a flag error on its falling search. The ff_
 
 ## Comparator
 
-The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well at vdd. The common mode is only vref, and the body effect lifts the pair's source enough to leave the load its headroom at ff and 70 C. The tail is ten unit copies (100 nA).
+The input pair is pfet_01v8_lvt, four 20/5 fingers a side (400 µm²), with its n-well on `nwell_cmp`, which sits at vdd at DC (see Input well). The common mode is only vref, and the body effect lifts the pair's source enough to leave the load its headroom at ff and 70 C. The tail is fifteen unit copies (150 nA).
 
-The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.1725 times as wide. Each latch device has its own res_xhigh_po source resistor of about 2.1 Mohm (1.8 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 25 nA of the 50 nA on each side. A second stage with an lvt driver and one unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low.
+The load is a latch of nfet_01v8_lvt: a diode pair (W 10.5 / L 2.9) and a cross-coupled pair 1.1785 times as wide. Each latch device has its own res_xhigh_po source resistor of about 1.4 Mohm (1.2 Mohm for the wider cross-coupled devices), and two long NMOS sinks take 37.5 nA of the 75 nA on each side. A second stage with an lvt driver and half a unit copy as its load, and two inverters, follow. Without bias the second stage's driver leakage holds `cmp_out` low. Until the sixth release the tail was 100 nA, the sinks took 25 nA a side and the resistors were 1.5 times as long; the latch is the same one scaled to its new current, so its resistor drop, and with it the pair's headroom, stay as they were.
 
 We came to this load because the first one, a plain weak-inversion latch of nfet_01v8 (41.6 µm² a device, ratio 1.07), gave a hysteresis of 45.7 mV mean and 11.6 mV sigma at tt. Each switching point carries the relative current error of one diode against the opposite cross-coupled device, and in weak inversion that error refers to the input one to one. Three things now shrink it:
 
 - The source resistor drops about 55 mV, about 1.6 times n·UT, so the current error from a threshold mismatch falls by about 2.5.
 - The sinks take half of each side's current, so the latch sees half of the pair's current difference, and a load error counts half at the input. The ratio is doubled to keep the hysteresis. The sinks' own mismatch moves both switching points together, so it adds offset but no spread.
-- The smaller latch (30 µm² a device) has less gate capacitance, so the 100 nA tail settles it quickly on a supply fall.
+- The smaller latch (30 µm² a device) has less gate capacitance, so the tail settles it quickly on a supply fall.
 
 By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 4.6 mV of static hysteresis sigma (mean 40.5 mV, CI run on commit dfae987, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
 
-The ratio is now 1.1725, which centres the static hysteresis in its 20 to 60 mV window. With 1.16 the static hysteresis was 27.9 to 35.3 mV over the corners and temperatures, and the 90 mismatch samples at tt, ss_cold and ff_hot spread from 22.0 to 47.8 mV. With 1.1725 the corners read 33.0 to 40.4 mV and the samples 27.1 to 52.5 mV, about 7 mV inside either limit (`signoff sim` of the ramp bench, the first with the old ratio on the benches of commit 0408d15, the second on that commit). The CI run on commit dfae987 drew other samples, because the new start-up leg added devices to the netlist and so shifted the order of the mismatch draws, and read 25.2 to 49.8 mV. A larger ratio also lowers the falling trip by half the added hysteresis, so the six bottom-leg lengths of the divider went down by 0.18% to hold the falling trip where it was (1.4604 V at ss and 0 C, 1.5549 V at ff and 70 C). The falling trip's margins are then alike at both ends: the highest ff_hot sample tripped at 1.592 V in the run on commit 0408d15 (1.573 V with the CI run's samples), and the 1 V/ms fall at ss and 0 C trips at 1.408 V (fallrate, see the Divider section).
+The ratio was 1.1725 from the fourth release, which centred the static hysteresis in its 20 to 60 mV window at the time (corners 33.0 to 40.4 mV, CI samples 25.2 to 49.8 mV). With the tail and latch of the sixth release and that ratio, the corners read 33.4 to 42.7 mV, with ff_hot at 70 C about 8 mV below the others (`signoff sim` of the ramp bench before commit 5858dc4). The ratio is now 1.1785, which lifts the hysteresis by about 2.5 mV, so that the lowest ff_hot sample and the highest ss_cold sample sit about equally far inside the window (see Second draw). A larger ratio also lowers the falling trip by half the added hysteresis.
+
+### Trip on a 1 V/ms fall
+
+On a linear fall at 1 V/ms the flag asserts below the static falling trip by the comparator's regeneration lag. With the well held, vref sags by under 1 mV at vdd on that fall, and on the fourth release's circuit the lag at ss and 0 C was 44.6 mV (static 1.4607 V, fallrate 1.4161 V). To find which stage owns it, we ran the fallrate and ramp decks on scratch copies of the netlist at ss and 0 C (extracted core, the fallrate and ramp runs of `signoff sim`, ngspice rerun in their folders) with the tail, the sinks and the second stage changed one at a time:
+
+| Change (tail, sinks, second stage in nA) | Static falling trip | Trip at 1 V/ms | Lag |
+| --- | --- | --- | --- |
+| 100, 20, 10 (fourth release) | 1.4607 V | 1.4161 V | 44.6 mV |
+| 130, 20, 10 | 1.4537 V | 1.4143 V | 39.4 mV |
+| 160, 20, 10 | 1.4494 V | 1.4141 V | 35.3 mV |
+| 200, 20, 10 | 1.4467 V | 1.4154 V | 31.3 mV |
+| 160, 30, 10 | 1.4604 V | 1.4244 V | 36.0 mV |
+| 200, 40, 10 | 1.4635 V | 1.4312 V | 32.3 mV |
+| 150, 30, 10 | 1.4619 V | 1.4250 V | 36.9 mV |
+| 100, 20, 20 | 1.4607 V | 1.4140 V | 46.7 mV |
+| 100, 20, 5 | 1.4607 V | 1.4163 V | 44.4 mV |
+| 100, 20, 10, latch devices at 71% of their area | 1.4607 V | 1.4210 V | 39.7 mV |
+
+The tail owns the lag, which goes about as its inverse square root, because the pair's current difference charges the latch's gate capacitance. The sinks and the second stage hardly matter, and more second-stage current even slows the trip a little. Raising the tail alone also raises the latch's current and with it the hysteresis (54 to 68 mV), so the sinks grow with it. The reset path may take 300 nA at tt, and the detector drew 269 nA, so the current came from the divider: at half the current (36 nA) it freed 36 nA, the second stage's half unit freed 5 nA, and the tail went to 150 nA with the sinks at 30 nA (+60 nA). The detector now draws 293 nA at tt and 27 C at code 0. The halved string's tap lagged the fall by 5 mV more, which the tap compensation to vdd took back (see Divider). With the latch's resistors scaled to the new current, the trip at 1 V/ms is 1.421 V at ss and 0 C against 1.408 V before, and the lag 37.5 mV.
+
+The design aim of 1.425 V at ss and 0 C is missed by 4 mV, and row fall_rate_samples_ss holds on CI's draw but not on the second (see Second draw). We made three attempts, each on the 30 samples of both draws at ss and 0 C (`signoff sim ... fallrate --samples 30`, with `--seed 7` for the second draw):
+
+| Attempt | Supply current at tt | Trip at 1 V/ms, nominal | CI's draw | Second draw |
+| --- | --- | --- | --- | --- |
+| 1. tail 150 nA, sinks 30 nA, halved divider (this design) | 293 nA | 1.4222 V | 1.4063 to 1.4576 V | 1.3894 to 1.4463 V |
+| 2. as 1, latch devices at 71% of their area | 293 nA | 1.4263 V | 1.4097 to 1.4625 V | 1.3934 to 1.4506 V |
+| 3. as 1, tail 200 nA, sinks 40 nA | 353 nA | 1.4263 V | | 1.3825 to 1.4506 V |
+
+These ran on commit 5858dc4 with the cross-coupled ratio at 1.1725 and the string in halves, before the string went back to whole devices; the second draw of this design is in Second draw. No attempt lifts the lowest sample of the second draw to 1.40 V, because that sample's static falling trip is low: the trip's sigma at ss_cold is 13 to 14 mV, the lag is 37 mV, and the lowest of 30 samples lies about 2.1 sigma below 1.460 V. Closing it with current alone would take the lag to about 25 mV, a tail of about 300 nA by the square-root law, or about 440 nA for the whole detector at tt, past the specification's 400 nA. Attempt 3 did not move the lowest sample at all, and the trip's sigma on that draw grew from 12.8 to 14.3 mV. Smaller latch devices (attempt 2) gain 4 mV and widen the hysteresis spread, so the design keeps attempt 1. The trip at 1 V/ms on the second draw stays on the pending list with its best figure, 1.3934 V.
 
 The comparator's budgets at the input follow from the ratio:
 
@@ -167,15 +217,15 @@ The trigger's PMOS side and the `ready` inverter also run from `vmem`. With them
 
 ## Test path
 
-The mux is a pair of transmission gates driven by non-overlapping enables from test_sel alone, with a few hundred picoseconds with both switches open. It never grounds `mux_out`, so switching dumps well under 1 fC onto vref or vtap. The buffer is a five-transistor OTA in unity gain with a pfet_01v8 input pair (n-well at vdd) and an nfet_01v8_lvt mirror in weak inversion (W 100 / L 4), so the output device stays saturated at Vds = Vref. Its tail is about 14 µA at tt (11 to 18 µA over the corners), from a bias that follows test_en through a 30 Mohm and 6 pF filter. The tail rises over about 50 µs, which keeps the kick on vref at entry to a few millivolts. With test_en low the output is held at vss by a weak clamp and the buffer draws only leakage.
+The mux is a pair of transmission gates driven by non-overlapping enables from test_sel alone, with a few hundred picoseconds with both switches open. It never grounds `mux_out`, so switching dumps well under 1 fC onto vref or vtap. The buffer is a five-transistor OTA in unity gain with a pfet_01v8 input pair (n-well on `nwell_cmp`, because the mux keeps its input on vref while test_sel is low and its gate coupled vref to vdd by another 0.5 mV on the step bench's fall) and an nfet_01v8_lvt mirror in weak inversion (W 100 / L 4), so the output device stays saturated at Vds = Vref. Its tail is about 14 µA at tt (11 to 18 µA over the corners), from a bias that follows test_en through a 30 Mohm and 6 pF filter. The tail rises over about 50 µs, which keeps the kick on vref at entry to a few millivolts. With test_en low the output is held at vss by a weak clamp and the buffer draws only leakage.
 
 ## Layout
 
-The three core cells (ptat_core, ref_core and cmp_pair) are drawn by `layout/core.py`, a short klayout.db script that `make layout` runs and that writes the GDS under `build/gds`. One function draws every unit MOSFET: a single gate with a contact column on each side and its poly contact below the diffusion. The low-threshold devices carry lvtn. A plain pfet_01v8 carries no threshold marker, because Magic reads hvtp as the high-threshold device. Each row of devices has a channel of met2 buses below for the gates and one above for sources and drains, and met1 straps at the right-hand edge join the buses of one net. Every group sits in its own tie ring, so each cell ties its n-wells to vdd and the substrate to vss inside.
+The three core cells (ptat_core, ref_core and cmp_pair) are drawn by `layout/core.py`, a short klayout.db script that `make layout` runs and that writes the GDS under `build/gds`. One function draws every unit MOSFET: a single gate with a contact column on each side and its poly contact below the diffusion. The low-threshold devices carry lvtn. A plain pfet_01v8 carries no threshold marker, because Magic reads hvtp as the high-threshold device. Each row of devices has a channel of met2 buses below for the gates and one above for sources and drains, and met1 straps at the right-hand edge join the buses of one net. Every group sits in its own tie ring, so each cell ties its n-wells and the substrate inside: to vdd and vss in ref_core and ptat_core, and to `nwell_cmp` and vss in cmp_pair.
 
 | Cell | Placement | Size |
 | --- | --- | --- |
-| cmp_pair | One row D A B B A A B B A D (A on inp, B on inn), an n-well ring to vdd and a substrate ring to vss | 74.8 × 33.0 um |
+| cmp_pair | One row D A B B A A B B A D (A on inp, B on inn), the dummies and an n-well ring on `nwell_cmp`, a substrate ring to vss | 74.8 × 33.0 um |
 | ref_core | Mirror legs in two rows, gate and vref legs in ABBA order with dummies. The pair as D M1a M2a M2b M1b D | 138.7 × 54.1 um |
 | ptat_core | Mirror row D xpa xpb xpc D. The weak pair as a 3 by 3 array with M3 in the middle and a dummy column each side. The self-cascode pair as a cross-coupled quad | 98.0 × 63.9 um |
 
