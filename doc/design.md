@@ -247,12 +247,14 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | refdrift, vref at 27 C | 119.1 mV | 126.2 mV | 118.0 mV | 125.2 mV |
 | refdrift, drift | 28.3 ppm/C | 30.0 ppm/C | 11.8 ppm/C | 47.0 ppm/C |
 | bufstab, phase margin | 90.5 deg | 91.3 deg | | |
-| step, assertion | 31.2 µs | 18.2 µs | | |
-| testread, error and glitches | 3.6 mV, 0 | 2.6 mV, 0 | | |
+| step, assertion | 15.5 µs | 10.0 µs | | |
+| step, vref's largest departure | 0.61 mV | 0.82 mV | | |
+| testread, error and glitches | 3.5 mV, 0 | 2.6 mV, 0 | | |
 | lowhold, flag and comparator errors | | | 0 | 0 |
-| lowhold, input pair source-drain voltage | | | 217.2 mV | 58.4 mV |
+| lowhold, input pair source-drain voltage | | | 191.6 mV | 60.2 mV |
+| lowhold, well below vdd after 4 ms | | | 158 mV | 0.6 mV |
 
-Every block works at every crossing, and every row of the crossings configuration is met. The first run missed one, the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, at 46.8 mV against the 50 mV asked, because the latch's source resistors then lifted its nodes by about 70 mV. With the shorter resistors of the third release it reads 58.4 mV. The table is from `signoff sim benches/crossings.toml` on the benches of `make crossings`, run on commit 781c933 after the fourth release's changes (the centred comparator, the compensated tap and the new start-up leg). The compensated tap made step slower at both crossings, 31.2 µs and 18.2 µs against 8.6 µs and 4.4 µs before. Every other figure in the table moved by 0.3 of its unit or less.
+Every block works at every crossing, and every row of the crossings configuration is met. The table is from `make crossings` on commit 96e8e46 (the sixth release's held well, halved divider and 150 nA tail). The first run of the second release missed one row, the comparator pair's source-drain voltage at ff, 70 C and 1.1 V, at 46.8 mV against the 50 mV asked, because the latch's source resistors then lifted its nodes by about 70 mV; with the shorter resistors of the third release it read 58.4 mV, and with the sixth release's latch scaled to its current it reads 60.2 mV. The held well brought the step assertion back to 15.5 µs and 10.0 µs from the fourth release's 31.2 µs and 18.2 µs.
 
 ## Model
 
@@ -349,6 +351,22 @@ The assertion takes 10 to 23 µs since the tap was compensated, against 4 to 9 �
 The request rises 2 to 3 µs after the power-up release, two clocks in the synchroniser and one in the wait. The release after the request drops comes 30 to 60 µs later than t_ready on the ramp bench's power-up (the reset driver's table). On a copy with the test tap switch wired to the normal tap, so that trip_test no longer moves the trip, the request rose after the power-up release as before, the flag never fell and pass read 0 (`signoff sim` at tt and ss_cold, outside CI). We did not make that a planted fault of the configuration, because each selftest run costs 3 to 4 minutes a corner, and seqsim's early_dead_tap case holds the same sequence on the model.
 
 A run takes 3 to 4 minutes a corner. The deck sets `xtrtol` to 7, because XSPICE devices otherwise make ngspice cut trtol to 1 (see the design failures).
+
+## Second draw
+
+Every sample row was run once more on a second fixed draw of 30 samples (`signoff sim signoff/dipvane.toml ramp --corner tt,ss_cold,ff_hot --samples 30 --seed 7`, and `step fallrate --corner ss_cold --samples 30 --seed 7`, on commit eef8b0e, whose circuit is this release's). The first draw is CI's, from `signoff sim` of the same benches without `--seed` on the same commit.
+
+| Row | Window | CI's draw | Second draw |
+| --- | --- | --- | --- |
+| hyst_samples_tt | 20 to 60 mV | 36.1 to 55.6 mV | 29.1 to 55.6 mV |
+| hyst_samples_ss | 20 to 60 mV | 35.7 to 55.6 mV | 27.9 to 55.2 mV |
+| hyst_samples_ff | 20 to 60 mV | 27.1 to 47.4 mV | 24.0 to 47.4 mV |
+| trip_samples_ss | 1.40 to 1.60 V | 1.4338 to 1.4912 V | 1.4115 to 1.4822 V |
+| trip_samples_ff | 1.40 to 1.60 V | 1.5311 to 1.5877 V | 1.5061 to 1.5779 V |
+| fall_assert_samples_ss | at most 50 µs | see the README | 16.9 to 25.0 µs |
+| fall_rate_samples_ss | 1.40 to 1.60 V | see the README | 1.374 to 1.446 V, 3 samples below 1.40 V |
+
+Over both draws the lowest ff_hot hysteresis sample sits 4.0 mV inside 20 mV and the highest ss_cold one 4.4 mV inside 60 mV, which is the centring asked of the cross-coupled ratio. Every sample of both draws is inside its window except three samples of the trip at 1 V/ms on the second draw, which stay on the pending list (see Trip on a 1 V/ms fall). The step assertion stays within the 35 µs design aim on every sample of both draws. The falling trip's sigma is 12.9 to 13.5 mV on CI's draw and 15.0 to 15.1 mV on the second, against the specification's 25 mV; the 12 mV stretch goal is missed on both.
 
 ## Results
 
