@@ -47,13 +47,17 @@ crossings:
 	signoff sim benches/crossings.toml $(CROSSINGS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
-# Typical benches in one run over the cores, and their table
+# Typical benches in one run over the cores, their table and the pending list. The exit status is
+# signoff's, so a missed row fails even when it is on the pending list.
 SIM_JOBS ?= $(shell nproc)
 sim: deps layout cosim
 	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
 	rm -rf $(SIM_DIR)
-	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(SIM_JOBS) --out $(SIM_DIR)
-	@cat $(SIM_DIR)/spec/table.md
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(SIM_JOBS) --out $(SIM_DIR) || status=1; \
+	cat $(SIM_DIR)/spec/table.md; \
+	echo "== signoff/pending: rows not met yet and parts not built yet"; cat signoff/pending; \
+	exit $$status
 
 # Trim search on 30 mismatch samples at ss_cold and ff_hot, outside CI, with each run's code and
 # trimmed trip. The rows at the corners' temperatures run there too.
