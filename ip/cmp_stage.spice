@@ -40,8 +40,9 @@ xmsn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.5
 * Each latch device has its own source resistor of about 1.4 Mohm, which drops about 55 mV and
 * divides its threshold mismatch by roughly 2.5 at the switching points. The resistors scale
 * inversely with the latch's current, so the drop and the pair's headroom stay put: with the
-* tail at 150 nA and the resistors of a 100 nA tail, the pair had 40 mV at 1.1 V, ff, 70 C. The devices are lvt,
-* because nfet_01v8 with that drop left the input pair too little drain voltage at ff 70 C.
+* tail at 150 nA and the resistors of a 100 nA tail, the pair had 40 mV at 1.1 V, ff, 70 C.
+* The devices are lvt, because nfet_01v8 with that drop left the input pair too little drain
+* voltage at ff 70 C.
 * Resistors 25% longer left the pair only 47 mV there at a 1.1 V supply.
 * At 30 um2 a device the gates still dominate the latch node capacitance. Larger devices
 * matched better but delayed the trip on a 1 V/ms fall.

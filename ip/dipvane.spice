@@ -19,7 +19,7 @@ xref vdd vss pbias vref ref_core
 * vref hold capacitor, 4 x 7.2 pF MIM to vss
 * It filters the reference's own answer to a supply fall, a sag of the bias current while the
 * PTAT core settles. With 14.4 pF vref left its settled value by 2.7 mV on a fall from 1.8 to
-* 1.3 V in 10 us, with 28.8 pF by 1.3 to 1.5 mV. The mirror's 25 nA still charges it in
+* 1.3 V in 10 us, with 28.8 pF by 1.1 to 1.3 mV. The mirror's 25 nA still charges it in
 * about 150 us at power-up.
 xchold1 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xchold2 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
@@ -30,7 +30,8 @@ xchold4 vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * The comparator pair's gates couple mostly to their n-well, so the well must not follow vdd down.
 * The diode charges it on every rise, and its body on nwell_cmp keeps it from discharging the
 * node on a fall. A resistor from vdd would lag the power-up as long as it holds the fall. The
-* MIM keeps the gates from pulling the node themselves.
+* MIM keeps the gates from pulling the node themselves. A 4/0.5 diode leaked the well back to
+* vdd within 200 us of a fall at ff, 70 C.
 xmwell nwell_cmp nwell_cmp vdd nwell_cmp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcwell nwell_cmp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

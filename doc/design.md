@@ -83,9 +83,9 @@ The well cannot be held within 20 mV of vdd at DC at every corner, and row well_
 
 ## Trim code
 
-The trip is trimmed by five binary segments of res_xhigh_po in the string between the top leg and the normal tap, so one code scales both tap ratios by the same factor and moves the normal and the test trips together. A unit is 124 kohm, 0.5% of the 24.8 Mohm string, so a code step moves the trip by about 7.5 mV at 1.50 V. The segments are 0.7 µm wide, twice the top leg, with lengths 640, 320, 160, 80 and 40 µm for 16, 8, 4, 2 and 1 units, the smallest next to the tap. Each segment has an nfet_01v8 short (W 2 / L 0.15) across it. The segments sit 0.12 to 0.36 V above vss, so a short with its gate at vdd has 0.8 V of overdrive or more, and its W/L of 13 keeps its on-resistance under 1% of a step, and an open short sees only its segment's own drop. The code is two's complement: bit 4 shorts the 16-unit segment when it is 1, and bits 0 to 3 short their segments when they are 0, so code 0 keeps 16 units in the string (the untrimmed design of the fourth release), code −16 keeps none and code +15 keeps all 31. The trip is the reference over the tap ratio, so each unit moves the trip by the same fraction of itself, and the span is −120 to +112 mV at 1.50 V.
+The trip is trimmed by five binary segments of res_xhigh_po in the string between the top leg and the normal tap, so one code scales both tap ratios by the same factor and moves the normal and the test trips together. A unit is 248 kohm, 0.5% of the 49.6 Mohm string, so a code step moves the trip by about 7.5 mV at 1.50 V. The segments are 0.7 µm wide, twice the top leg, with lengths 1280, 640, 320, 160 and 80 µm for 16, 8, 4, 2 and 1 units, the smallest next to the tap (half these lengths until the sixth release halved the string's current). Each segment has an nfet_01v8 short (W 2 / L 0.15) across it. The segments sit 0.12 to 0.36 V above vss, so a short with its gate at vdd has 0.8 V of overdrive or more, and its W/L of 13 keeps its on-resistance under 1% of a step, and an open short sees only its segment's own drop. The code is two's complement: bit 4 shorts the 16-unit segment when it is 1, and bits 0 to 3 short their segments when they are 0, so code 0 keeps 16 units in the string (the untrimmed design of the fourth release), code −16 keeps none and code +15 keeps all 31. The trip is the reference over the tap ratio, so each unit moves the trip by the same fraction of itself, and the span is −120 to +112 mV at 1.50 V.
 
-The trimsweep bench loads every one of the 32 codes into the latch through its pins and reads the tap ratio at 1.5 V, and `dipvane/trimsweep.py` turns the ratios into trips scaled to 1.50 V at code 0. Over the three corners at 0, 27 and 70 C the steps are 0.994 to 1.013 of the nominal step, the span is −119.9 to +112.3 mV, and no step inverts. Over 30 mismatch samples at tt the steps spread to 0.903 to 1.099, still inside 0.5 to 1.5 (CI run on commit 70f70e8). The planted fault `tests/faults/trim_bits_swapped.patch` wires the switches of bits 2 and 3 to each other's gate, so the string counts 0, 1, 2, 3, 8, 9, 10, 11, 4, ... units over the low four bits, and trimsweep then counts two inversions at all nine corner and temperature points, so row trim_monotonic catches it (the configuration's fourth planted fault, caught in the CI run on commit 70f70e8).
+The trimsweep bench loads every one of the 32 codes into the latch through its pins and reads the tap ratio at 1.5 V, and `dipvane/trimsweep.py` turns the ratios into trips scaled to 1.50 V at code 0. Over the three corners at 0, 27 and 70 C the steps are 0.997 to 1.005 of the nominal step, the span is −119.9 to +112.4 mV, and no step inverts. Over 30 mismatch samples at tt the steps spread to 0.927 to 1.067, still inside 0.5 to 1.5 (`signoff run` on commit 96e8e46; the fifth release's shorter segments read 0.903 to 1.099). The planted fault `tests/faults/trim_bits_swapped.patch` wires the switches of bits 2 and 3 to each other's gate, so the string counts 0, 1, 2, 3, 8, 9, 10, 11, 4, ... units over the low four bits, and trimsweep then counts two inversions at all nine corner and temperature points, so row trim_monotonic catches it (the configuration's fourth planted fault, caught in the CI run on commit 70f70e8).
 
 ### Latch
 
@@ -93,24 +93,24 @@ The trimsweep bench loads every one of the 32 codes into the latch through its p
 
 The latch is cleared by the PTAT source's start-up leg, never by reset_n. The leg's kick is high from about 0.6 V of a power-up until the bias runs, and again after any supply loss deep enough to collapse the bias (see the PTAT source). That is the IP's own supply-loss condition: a sag that asserts reset_n but leaves the bias running keeps the code, and a collapse of the rail brings back code 0, where every untrimmed row holds. On scratch power-ups of 1 µs, 100 µs and 10 ms at tt, ss and ff, the latch ended at code 0 every time, and on the slow ramps the kick let go at 0.88 to 1.07 V, so the latch's lvt PMOS are sized to settle at 0.9 V. The whole latch leaks 0.04 nA at tt and 0.3 nA at ff and 70 C (scratch decks, outside the project).
 
-The trimhold bench checks the latch on the whole detector at every corner. After the power-up it finds the untrimmed falling trip with a short settled search, rests the supply 70 mV above it (between the untrimmed rising trip and the trip at code +15) with the flag low, and loads code +15: the flag must release, so the code acts while reset_n is low. It then sags to 1.49 V for 20 ms, below the trimmed trip: the flag asserts once and stays low, with no reset cycling, and the code survives. A 2 ms sag to 1.1 V also keeps the code. A power cycle to 0 V brings back code 0, and the next search finds the untrimmed trip again. Rows trim_rest_hold, trim_sag_hold, trim_code_hold and trim_cycle_trip hold these at every corner (all four read 0 at every corner in the CI run on commit 70f70e8; the untrimmed falling trips there were 1.5022, 1.4591 and 1.5547 V at tt, ss_cold and ff_hot, the same before and after the power cycle, and each sag asserted the flag once and released it never). Where the code is lost was found with the same deck and a deeper second sag (`signoff sim signoff/dipvane.toml trimhold --corner tt,ss_cold,ff_hot --at deep_level=0.85,0.95` on commit 4ccac46, outside CI): at every corner a 2 ms sag to 0.95 V kept code +15, and one to 0.85 V cleared it to 0, because there the bias collapses and the start-up leg kicks again. trim_code_hold reads those cleared runs as one mismatch each, as it should for a deck that expects the code to survive.
+The trimhold bench checks the latch on the whole detector at every corner. After the power-up it finds the untrimmed falling trip with a short settled search, rests the supply 70 mV above it (between the untrimmed rising trip and the trip at code +15) with the flag low, and loads code +15: the flag must release, so the code acts while reset_n is low. It then sags to 1.49 V for 20 ms, below the trimmed trip: the flag asserts once and stays low, with no reset cycling, and the code survives. A 2 ms sag to 1.1 V also keeps the code. A power cycle to 0 V brings back code 0, and the next search finds the untrimmed trip again. Rows trim_rest_hold, trim_sag_hold, trim_code_hold and trim_cycle_trip hold these at every corner (all four read 0 at every corner in `signoff run` on commit 96e8e46; the untrimmed falling trips there were 1.5003, 1.4572 and 1.5528 V at tt, ss_cold and ff_hot, the same before and after the power cycle, and each sag asserted the flag once and released it never). Where the code is lost was found with the same deck and a deeper second sag (`signoff sim signoff/dipvane.toml trimhold --corner tt,ss_cold,ff_hot --at deep_level=0.85,0.95` on commit 4ccac46, outside CI): at every corner a 2 ms sag to 0.95 V kept code +15, and one to 0.85 V cleared it to 0, because there the bias collapses and the start-up leg kicks again. trim_code_hold reads those cleared runs as one mismatch each, as it should for a deck that expects the code to survive.
 
-The idle bench reads the supply current with every code pin driven high from the supply and with them left open: 269.113 and 269.115 nA at tt, against 269.115 nA with the pins tied low (row idd_trim_pins, at most 400 nA).
+The idle bench reads the supply current with every code pin driven high from the supply and with them left open: 293.091 and 293.093 nA at tt, against 293.093 nA with the pins tied low (row idd_trim_pins, at most 400 nA, `signoff run` on commit 96e8e46).
 
 ### Production search
 
-The trim bench runs the production tester's search on the whole detector in one transient a sample, with the tester (`tb/trim_tester.sv`) in Icarus through ngspice's d_cosim, driving the code pins and trim_load through 1 kohm with 100 ns edges. The search runs at 27 C on the corner's process and mismatch sample. The tester polls reset_n every 10 µs until the power-up release, for at most 2.1 ms, and waits 50 µs more. For each of five successive-approximation steps, most significant bit first on the offset code (code + 16), it puts the trial code on the pins at 1.8 V, pulses trim_load for 10 µs, drops the pins again, brings the supply down through a 30 µs filter to 1.50 V plus half a step (1.50375 V) and reads reset_n 1.3 ms later, when the level has been settled within 0.5 mV for at least 1 ms. A high flag keeps the bit. The supply then returns to 1.8 V: after a high flag the tester waits 250 µs, and after a low one it polls for the release, for at most 1.6 ms (longer than the slowest t_ready), and waits 50 µs more. A release that does not come ends the search with a line that the bench refuses. At the end it loads the chosen code. Reading at half a step above 1.50 V picks the code whose trip lies nearest 1.50 V, not the one just below it, and the settled hold keeps the comparator's regeneration lag under about 0.5 mV (the design review's P3). A search takes 8.7 to 10.0 ms over the nominal runs and the 30 tt samples, depending on how many trials assert the flag. The first version of the tester waited fixed times (2.1 ms after power-up and 1.6 ms after each low reading), which took 11.4 to 14.1 ms (`make trimsamples` on commit 4ccac46); polling the flag took about 3 ms off and costs a tester nothing, because it reads reset_n anyway.
+The trim bench runs the production tester's search on the whole detector in one transient a sample, with the tester (`tb/trim_tester.sv`) in Icarus through ngspice's d_cosim, driving the code pins and trim_load through 1 kohm with 100 ns edges. The search runs at 27 C on the corner's process and mismatch sample. The tester polls reset_n every 10 µs until the power-up release, for at most 2.1 ms, and waits 50 µs more. For each of five successive-approximation steps, most significant bit first on the offset code (code + 16), it puts the trial code on the pins at 1.8 V, pulses trim_load for 10 µs, drops the pins again, brings the supply down through a 30 µs filter to 1.50 V plus half a step (1.50375 V) and reads reset_n 1.3 ms later, when the level has been settled within 0.5 mV for at least 1 ms. A high flag keeps the bit. The supply then returns to 1.8 V: after a high flag the tester waits 250 µs, and after a low one it polls for the release, for at most 1.6 ms (longer than the slowest t_ready), and waits 50 µs more. A release that does not come ends the search with a line that the bench refuses. At the end it loads the chosen code. Reading at half a step above 1.50 V picks the code whose trip lies nearest 1.50 V, not the one just below it, and the settled hold keeps the comparator's regeneration lag under about 0.5 mV (the design review's P3). A search takes 8.6 to 9.9 ms over the nominal runs and the 30 tt samples (`signoff run` on commit 96e8e46), depending on how many trials assert the flag. The first version of the tester waited fixed times (2.1 ms after power-up and 1.6 ms after each low reading), which took 11.4 to 14.1 ms (`make trimsamples` on commit 4ccac46); polling the flag took about 3 ms off and costs a tester nothing, because it reads reset_n anyway.
 
 `dipvane/trim.py` judges the waveform as well as the tester's lines: every trial must load the code that the earlier readings ask for, at the nominal supply with the flag released, the latch must hold it when the flag is read, the level must have settled for 1 ms, and the flag that the tester read must be the one on the waveform. It then runs the ramp deck's falling search at the chosen code on the same header and netlist, so with the same mismatch sample, at the run's own temperature (0, 27 or 70 C), and reports the static falling trip and its error against 1.50 V. The search there runs eight halvings of 1.45 to 1.55 V, which leave the ramp bench's 0.39 mV bracket; a trimmed trip outside that range fails the search, as it would fail the window. The hysteresis moves with the code as the trip does: at 27 C it read 34.9 to 38.8 mV at code −16, 38.8 to 40.4 mV at code 0 and 42.3 to 43.5 mV at code +15 over the three corners (`make curves` on commit 4ccac46, the runs of the code-to-trip curve), well inside 20 to 60 mV.
 
 | Corner | Code | Falling trip at 0 C | at 27 C | at 70 C | Error against 1.50 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | −1 | 1.4971 V | 1.4967 V | 1.4990 V | −3.3 to −1.0 mV |
-| ss | +6 | 1.5049 V | 1.5033 V | 1.5022 V | +2.1 to +4.9 mV |
-| ff | −6 | 1.5014 V | 1.5025 V | 1.5080 V | +1.4 to +8.0 mV |
-| tt, 30 samples | −4 to +2 | | 1.4955 to 1.5037 V | | −4.5 to +3.7 mV |
+| tt | 0 | 1.5022 V | 1.5018 V | 1.5041 V | +1.8 to +4.1 mV |
+| ss | +6 | 1.5025 V | 1.5010 V | 1.4994 V | −0.6 to +2.5 mV |
+| ff | −6 | 1.4986 V | 1.5006 V | 1.5061 V | −1.4 to +6.1 mV |
+| tt, 30 samples | −4 to +3 | | 1.4963 to 1.5037 V | | −3.7 to +3.7 mV |
 
-These are from the CI run on commit 70f70e8 (trim bench, extracted core). Every search read its levels 1.108 ms after they settled, and no run counted a flag error on its falling search. The ff errors lean high at 70 C because the search runs at 27 C and the trip at ff rises by about 5.5 mV from 27 to 70 C, on top of up to half a step of the code's own rounding.
+These are from `signoff run` on commit 96e8e46 (trim bench, extracted core). Every search read its levels 1.108 ms after they settled, and no run counted a flag error on its falling search. The ff errors lean high at 70 C because the search runs at 27 C and the trip at ff rises by about 5.5 mV from 27 to 70 C, on top of up to half a step of the code's own rounding.
 
 The samples at ss_cold and ff_hot do not fit in CI's 30 minutes: one sample costs a search and a falling search, about a minute of a core while eight run at once, and CI already runs the 30 samples at tt. `make trimsamples` runs them, with the rows at the two corners' three temperatures. It ran on commit 70f70e8 (outside CI, 66 runs in 8 min 23 s with seven at a time), and every sample landed inside 1.485 to 1.515 V:
 
@@ -156,7 +156,7 @@ On a linear fall at 1 V/ms the flag asserts below the static falling trip by the
 | 100, 20, 5 | 1.4607 V | 1.4163 V | 44.4 mV |
 | 100, 20, 10, latch devices at 71% of their area | 1.4607 V | 1.4210 V | 39.7 mV |
 
-The tail owns the lag, which goes about as its inverse square root, because the pair's current difference charges the latch's gate capacitance. The sinks and the second stage hardly matter, and more second-stage current even slows the trip a little. Raising the tail alone also raises the latch's current and with it the hysteresis (54 to 68 mV), so the sinks grow with it. The reset path may take 300 nA at tt, and the detector drew 269 nA, so the current came from the divider: at half the current (36 nA) it freed 36 nA, the second stage's half unit freed 5 nA, and the tail went to 150 nA with the sinks at 30 nA (+60 nA). The detector now draws 293 nA at tt and 27 C at code 0. The halved string's tap lagged the fall by 5 mV more, which the tap compensation to vdd took back (see Divider). With the latch's resistors scaled to the new current, the trip at 1 V/ms is 1.421 V at ss and 0 C against 1.408 V before, and the lag 37.5 mV.
+The tail owns the lag, which goes about as its inverse square root, because the pair's current difference charges the latch's gate capacitance. The sinks and the second stage hardly matter, and more second-stage current even slows the trip a little. Raising the tail alone also raises the latch's current and with it the hysteresis (54 to 68 mV), so the sinks grow with it. The reset path may take 300 nA at tt, and the detector drew 269 nA, so the current came from the divider: at half the current (36 nA) it freed 36 nA, the second stage's half unit freed 5 nA, and the tail went to 150 nA with the sinks at 30 nA (+60 nA). The detector now draws 293.1 nA at tt and 27 C at code 0 (`signoff run` on commit 96e8e46), and 296.2 nA at code −16 and 290.6 nA at code +15, where the string is shortest and longest (scratch copies of the idle deck with the ramp deck's trim code block, on that run's netlist), so the reset path stays within its 300 nA at every code and leaves the early warning about 104 nA of the specification's 400 nA. The halved string's tap lagged the fall by 5 mV more, which the tap compensation to vdd took back (see Divider). With the latch's resistors scaled to the new current, the trip at 1 V/ms is 1.421 V at ss and 0 C against 1.408 V before, and the lag 37.5 mV.
 
 The design aim of 1.425 V at ss and 0 C is missed by 4 mV, and row fall_rate_samples_ss holds on CI's draw but not on the second (see Second draw). We made three attempts, each on the 30 samples of both draws at ss and 0 C (`signoff sim ... fallrate --samples 30`, with `--seed 7` for the second draw):
 
@@ -185,7 +185,7 @@ The latch flips only once the overdrive past its switching point, integrated ove
 
 The ramp bench finds each static trip by successive approximation on settled levels, in one transient. Its control block sets each trial level through a 30 µs filter and holds it for 1 ms (falling) or 1.5 ms (rising), and it stops a trial early once the flag falls or the comparator rises. A falling trial starts from 1.8 V with the flag released, and after a flip the bench returns to 1.8 V and waits for the release. A rising trial starts from below with the comparator low, and after a flip the bench drops to 1.30 V. Ten halvings of 1.30 to 1.70 V (falling) and 1.34 to 1.74 V (rising) leave a bracket of 0.39 mV, and the figure is its middle. A level x past the static point flips after about Q/x, so a level 0.5 mV past flips within the 1 ms hold, and the reading lies within about 1 mV of the static point. The falling trip is read on reset_n and the rising trip on the comparator's output, because the flag releases t_ready later by design. Between the searches the supply rests 1.7 ms at 1.2 V and at 1.1 V, and the bench ends with 2.5 ms at 1.8 V, where the flag releases, and 0.5 ms at 1.95 V. A mismatch sample leaves out the rests and the end, which only the nominal runs' rows read, and drops to 1.30 V before the rising search instead, so the 90 sample runs cost about a quarter less. With `rising=0` the deck ends after the falling search, for the model and trim benches, which need only the falling trip. `dipvane/ramp.py` reads the trials back from the deck's `trials.txt`, judges each one from the waveforms, and refuses a search that does not bracket a trip, trials that disagree, a trial that does not start on the right side, and a held level that did not settle within 0.5 mV of its target.
 
-The flag checks of the walk carry over with two changes. Near the falling trip the comparator takes its regeneration time, so a flag that was high when the supply fell past the trip may stay high for up to 100 µs once the supply is 20 mV below the trip, and for any time closer than that. A flag that rises below that level is always an error, as is one that stays high longer. The searches also release the flag many times, and every release after the power-up takes 6 to 10% longer than the power-up one, because pbias is still settling for the first 150 µs or so (its gate drive is 3.5% above the settled value when the supply reaches 1.8 V). So each release is held to the run's settled t_ready, the delay of its first release after the power-up, plus 50 µs. At ss and 0 C that is 605 µs, against 552 µs at power-up.
+The flag checks of the walk carry over with two changes. Near the falling trip the comparator takes its regeneration time, so a flag that was high when the supply fell past the trip may stay high for up to 100 µs once the supply is 20 mV below the trip, and for any time closer than that. A flag that rises below that level is always an error, as is one that stays high longer. The searches also release the flag many times, and every release after the power-up takes 19 to 28% longer than the power-up one, because pbias is still settling after the start-up kick (6 to 10% before the sixth release's larger pbias decoupling). So each release is held to the run's settled t_ready, the delay of its first release after the power-up, plus 50 µs. At ss and 0 C that is 602 µs, against 470 µs at power-up (`signoff run` on commit 96e8e46).
 
 Two outside runs check the method at each corner's own temperature, on the extracted core. The first slows the approach tenfold (`--at pace=10`, which stretches the filter and every hold), and the second compares the model bench's static points, which it extrapolates from two walk rates of the comparator alone.
 
@@ -199,15 +199,15 @@ The tenfold slower approach moves no trip by more than one bracket (0.4 mV), wel
 
 ## Reset driver
 
-A timer capacitor (34 × 34 µm MIM) is charged by half a unit copy (5 nA) and emptied at once while `cmp_out` is low. A Schmitt trigger on the timer gives `ready`, and the output gate forms reset_n = cmp_out AND ready through a push-pull inverter. If the bias never starts, the timer current is zero and the flag stays low. t_ready on the ramp bench, at its power-up and settled (its first release after the power-up), from the CI run on commit dfae987:
+A timer capacitor (34 × 34 µm MIM) is charged by half a unit copy (5 nA) and emptied at once while `cmp_out` is low. A Schmitt trigger on the timer gives `ready`, and the output gate forms reset_n = cmp_out AND ready through a push-pull inverter. If the bias never starts, the timer current is zero and the flag stays low. t_ready on the ramp bench, at its power-up and settled (its first release after the power-up), from `signoff run` on commit 96e8e46:
 
 | Corner | 0 C | 27 C | 70 C |
 | --- | --- | --- | --- |
-| tt | 470 and 510 µs | 441 and 473 µs | 403 and 427 µs |
-| ss | 552 and 605 µs | 520 and 560 µs | 482 and 511 µs |
-| ff | 395 and 429 µs | 367 and 394 µs | 327 and 348 µs |
+| tt | 400 and 511 µs | 377 and 473 µs | 351 and 427 µs |
+| ss | 470 and 602 µs | 443 and 563 µs | 417 and 512 µs |
+| ff | 339 and 429 µs | 319 and 394 µs | 292 and 348 µs |
 
-The power-up t_ready is 6 to 10% shorter, because the timer charges faster while pbias settles (see Static trips).
+The power-up t_ready is 16 to 22% shorter, because the timer charges faster while pbias settles after the start-up kick (see Static trips). It was 6 to 10% shorter before the sixth release put 0.8 pF on pbias in place of 0.2 pF, which holds the overdrive longer; the settled t_ready did not move.
 
 The supply-loss clear keeps the timer empty through a fast dip. A node `vmem` holds the highest recent supply through a diode whose n-well is `vmem` itself, so it cannot discharge back into vdd. When vdd falls about a threshold below `vmem`, a sense PMOS powered from `vmem` turns on an NMOS that empties the timer, without pbias or cmp_out. Four long leakers let `vmem` follow slow supply changes.
 
@@ -269,7 +269,7 @@ The model bench (`dipvane/model.py`, a command bench of `signoff/dipvane.toml`) 
 | comparator | comparator on its own bias and reference at 1.5 V, the divider's top walked through both trips at 0.03 and 0.3 V/ms, the reset driver as its load | V_FALL_IN, V_RISE_IN, Q_FALL, Q_RISE |
 | timer | reset driver on its bias, cmp_out driven through 10 kohm | T_READY at 1.8 and 1.55 V, T_DRIVER, TAU_MEM, V_DROP |
 
-The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck's falling search on the transistors and compares the two static falling trips. The `modelfit` bench runs the same command with `--fit`, which stops after the model's own figures; rows model_fall and model_hyst read it, so the planted divider fault reruns only the block decks and the model. In the CI run on commit 70f70e8 (extracted core) they agree within 0.90 mV at tt, 1.38 mV at ss_cold and 1.34 mV at ff_hot. The model's hysteresis reads 35.5, 35.6 and 27.9 mV, 4 to 5 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (0.88, 1.13 and 0.72 mV at tt, ss_cold and ff_hot, where the transistors trip at 1.4205, 1.3791 and 1.4690 V, in the CI run on commit 70f70e8). The model has no coupling of the supply onto vref, so on the step bench's fall it asserts after 10.7 µs at tt where the transistors take 29.6 µs, and no row compares the two.
+The two walk rates give both the static switching point and the regeneration charge, because a walk of rate s trips sqrt(2·Q·s) past the static point. The comparator's supply is held at 1.5 V, so the model leaves out the comparator's supply sensitivity, and the agreement with the whole detector shows that this is small. The bench then finds the model's static trips on a profile that walks at 0.3 V/s through 15 mV either side of the supplies where its static switching points lie, where the model's own lag is under 1 mV, and it runs the model on the step bench's fall. It also runs the ramp deck's falling search on the transistors and compares the two static falling trips. The `modelfit` bench runs the same command with `--fit`, which stops after the model's own figures; rows model_fall and model_hyst read it, so the planted divider fault reruns only the block decks and the model. In `signoff run` on commit 96e8e46 (extracted core) they agree within 1.40 mV at tt, 1.02 mV at ss_cold and 0.53 mV at ff_hot. The model's hysteresis reads 37.5, 37.9 and 31.4 mV, 6 to 8 mV below the transistors' static figures, because the two-rate extrapolation puts the rising point too low (see Static trips). The model takes the trim code as the transistors do: a latch that trim_load loads and that is cleared while the bias has not started, and a tap ratio whose inverse moves by TRIM_WEIGHTi for each set bit i. The weights come from the divider deck at the bench's corner, so they carry the segments' and the switches' corner, and the inverse is linear in the set bits because the segments sit in series. The bench runs the model and the ramp deck at code −11 as well, and row model_trim_agree holds the two static falling trips within 10 mV (1.14, 1.32 and 2.24 mV at tt, ss_cold and ff_hot, same run). The model has no coupling of the supply onto vref, and with the well held the transistors have little of it either: on the step bench's fall the model asserts after 9.7, 11.2 and 7.7 µs at tt, ss_cold and ff_hot, where the transistors take 14.3, 19.6 and 10.8 µs (29.6 µs at tt before the sixth release), and no row compares the two.
 
 ## Self-test sequencer
 
@@ -338,15 +338,15 @@ The selftest bench runs the sequencer's RTL on the whole detector in one transie
 
 The supply rises from 0 to 1.8 V in 100 µs through 1 ohm. The tester's clock runs at 1 MHz, the fastest that the pin allows, where every wait count is shortest. It has 5 ns edges and reaches the sequencer through 1 kohm into 300 fF of pin capacitance. test_rst_n, test_start and trip_test_pin also come through 1 kohm, and trip_test_pin stays low. test_rst_n rises 20 µs after the supply settles and test_start 50 µs later, well inside the power-up reset, so the sequencer must first wait for the power-up release. Its trip_test output drives the detector's trip_test pin through 1 kohm, and reset_n with its 50 fF load goes back to the sequencer. Each bridge between ngspice and Icarus switches at half the supply with no band between its thresholds. A level inside the band would reach Icarus as x, and a clock that passes through x gives two rising edges. The run lasts 2 ms.
 
-`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). From `signoff sim` on commit e568370, extracted core:
+`pass` is 1 when the run ends with test_done and test_pass high and the waveforms show the test itself. trip_test must rise once, after the power-up release, and reset_n must fall while it is high, stay low until it falls, and release before test_done rises. The bench also prints when the request rises (request_us, from the start), the assertion after it (assert_us), the release after the request drops (release_us) and when done rises (done_us). From `signoff run` on commit 96e8e46, extracted core:
 
 | Corner | request_us | assert_us | release_us | done_us | pass |
 | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 545.5 | 15.7 | 504.8 | 1070.5 | 1 |
-| ss, 0 C | 656.5 | 22.9 | 636.3 | 1320.5 | 1 |
-| ff, 70 C | 434.5 | 10.2 | 374.5 | 824.5 | 1 |
+| tt, 27 C | 453.5 | 4.6 | 490.4 | 953.5 | 1 |
+| ss, 0 C | 548.5 | 6.4 | 621.1 | 1181.5 | 1 |
+| ff, 70 C | 370.5 | 3.2 | 362.2 | 741.5 | 1 |
 
-The assertion takes 10 to 23 µs since the tap was compensated, against 4 to 9 µs before, because the test tap now charges the tap capacitor when trip_test switches it in.
+The assertion takes 3 to 6 µs. In the fourth and fifth releases it took 10 to 23 µs, because the test tap had to charge the tap's 57 × 57 µm capacitor to vss when trip_test switched it in; that capacitor went with the held well.
 
 The request rises 2 to 3 µs after the power-up release, two clocks in the synchroniser and one in the wait. The release after the request drops comes 30 to 60 µs later than t_ready on the ramp bench's power-up (the reset driver's table). On a copy with the test tap switch wired to the normal tap, so that trip_test no longer moves the trip, the request rose after the power-up release as before, the flag never fell and pass read 0 (`signoff sim` at tt and ss_cold, outside CI). We did not make that a planted fault of the configuration, because each selftest run costs 3 to 4 minutes a corner, and seqsim's early_dead_tap case holds the same sequence on the model.
 
