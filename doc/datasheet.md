@@ -111,35 +111,35 @@ Every trip and hysteresis figure above is static, read on settled levels with a 
 
 ## Typical curves
 
-The curves come from `make curves` on commit 4ccac46 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
+The curves come from `make curves` on commit 3187478 (`benches/curves.toml`, the sign-off corners with the drawn core extracted, ngspice 45), plotted by `doc/curves.py`. The buffer's loop gain is from its schematic, since the test buffer is not drawn.
 
 ![Trips against temperature](curve_trip_temp.png)
 
-The static trips move little over temperature. At tt the falling trip is 1.5045 to 1.5065 V and the rising trip 1.543 to 1.545 V from 0 to 70 C. At ss_cold the falling trip is 1.458 to 1.460 V, and at ff_hot 1.548 to 1.555 V, where the hysteresis shrinks from 40 mV at 0 C to 33 mV at 70 C.
+The static trips move little over temperature. At tt the falling trip is 1.5018 to 1.5041 V and the rising trip 1.546 to 1.548 V from 0 to 70 C. At ss_cold the falling trip is 1.455 to 1.458 V, and at ff_hot 1.546 to 1.553 V, where the hysteresis shrinks from 45 mV at 0 C to 38 mV at 70 C.
 
 ![Falling trip against fall rate](curve_trip_rate.png)
 
-A faster fall trips lower, because the comparator needs time to regenerate near its threshold (the dashed lines are the static trips). At 1 V/ms the falling trip is 1.461 V at tt, 1.408 V at ss_cold and 1.522 V at ff_hot. At 3 V/ms it leaves the 1.40 to 1.60 V window at ss_cold (1.342 V), and at 10 V/ms at every corner, where the flag asserts only once the fall has ended at 1.30 V (tt and ss_cold) or at 1.365 V (ff_hot). The specification's trip window holds for falls up to 1 V/ms, and after a fall to any level below the trip the flag asserts within 50 us (step bench).
+A faster fall trips lower, because the comparator needs time to regenerate near its threshold (the dashed lines are the static trips). At 1 V/ms the falling trip is 1.470 V at tt, 1.421 V at ss_cold and 1.532 V at ff_hot. At 3 V/ms it leaves the 1.40 to 1.60 V window at ss_cold (1.382 V), and at 10 V/ms the flag asserts only once the fall has ended at 1.30 V at ss_cold, at 1.363 V at tt and 1.449 V at ff_hot. The specification's trip window holds for falls up to 1 V/ms on the nominal parts, and after a fall to any level below the trip the flag asserts within 50 us (step bench). Over mismatch at ss_cold a few parts in 30 trip up to 26 mV below 1.40 V at 1 V/ms (see the design notes, Trip on a 1 V/ms fall).
 
 ![Shortest resetting dip against its depth](curve_immunity.png)
 
-Transient immunity at tt and 27 C, for dips from 1.8 V with 1 us edges. A dip to 1.2 to 1.45 V resets the detector once it stays at the bottom for 12 to 45 us (found by bisection), and a dip to 1.1 V or lower resets it on its edges alone. The compensated tap follows the supply on the edges, so the comparator needs the dip's full depth for its regeneration time, and a dip shorter than that passes without a reset. A dip that is wide enough gives a full reset of at least t_ready.
+Transient immunity at tt and 27 C, for dips from 1.8 V with 1 us edges. A dip to 1.2 to 1.45 V resets the detector once it stays at the bottom for 4.7 to 22.7 us (found by bisection), and a dip to 1.1 V or lower resets it on its edges alone. The tap follows the supply on the edges and the comparator's inputs no longer follow the well, so a dip needs only the comparator's regeneration time at its depth, and a dip shorter than that passes without a reset. A dip that is wide enough gives a full reset of at least t_ready.
 
 ![Power-up and brown-out waveforms](curve_waveforms.png)
 
-The ramp bench (top) and the dip bench (bottom) at tt and 27 C. The flag releases t_ready after the comparator reports a good supply. The ramp bench then searches for the static falling trip with settled levels, each flip followed by a return to 1.8 V, rests at 1.2 V and 1.1 V, searches for the rising trip on the comparator, and releases the flag at 1.8 V. After each dip of the dip bench the flag stays low for at least 427 us.
+The ramp bench (top) and the dip bench (bottom) at tt and 27 C. The flag releases t_ready after the comparator reports a good supply. The ramp bench then searches for the static falling trip with settled levels, each flip followed by a return to 1.8 V, rests at 1.2 V and 1.1 V, searches for the rising trip on the comparator, and releases the flag at 1.8 V. After each dip of the dip bench the flag stays low for at least 426 us.
 
 ![Hysteresis spread under mismatch](curve_hyst_spread.png)
 
-Over the curves run's own 30 fixed-seed mismatch samples at tt the static hysteresis has a mean of 39.3 mV and a sigma of 5.3 mV, and every sample lies within 28.7 to 53.3 mV. The same seed gave a mean of 40.5 mV, a sigma of 4.6 mV and 31.4 to 49.0 mV before the trim latch added devices to the netlist, which shifts the order of the mismatch draws, so the two are different draws of the same comparator. The sign-off run draws its own samples, and its figures are in the table above.
+Over the curves run's own 30 fixed-seed mismatch samples at tt the static hysteresis has a mean of 45.2 mV and a sigma of 5.2 mV, and every sample lies within 36.1 to 55.6 mV. These are the sign-off run's samples at tt too, because the netlist and the seed are the same.
 
 ![Supply current against supply voltage](curve_supply_current.png)
 
-With test mode off the detector draws 220 nA at 1.1 V, 269 nA at 1.8 V and 281 nA at 1.95 V at tt (171 to 236 nA at ss_cold, 288 to 346 nA at ff_hot). The current steps down by 5 to 19 nA at the supply where the flag releases. Part of the step is the timer's charging current, which runs to ground through its discharge switch while the comparator reports a low supply.
+With test mode off the detector draws 248 nA at 1.1 V, 293 nA at 1.8 V and 304 nA at 1.95 V at tt (190 to 253 nA at ss_cold, 327 to 377 nA at ff_hot). The current steps down by 5 to 20 nA at the supply where the flag releases. Part of the step is the timer's charging current, which runs to ground through its discharge switch while the comparator reports a low supply.
 
 ![Test pin after test entry](curve_test_read.png)
 
-After test entry the buffer's bias rises slowly, and atest settles about 3 mV above vref (3.10 mV 500 us after entry at tt). With test_sel high it reads vtap, and after test exit the clamp pulls atest to vss.
+After test entry the buffer's bias rises slowly, and atest settles about 3 mV above vref (3.09 mV 500 us after entry at tt). With test_sel high it reads vtap, and after test exit the clamp pulls atest to vss.
 
 ![Test buffer loop gain](curve_buffer_loop.png)
 
@@ -178,13 +178,13 @@ A good part therefore reports within about 1.2 ms of power-up at 1 MHz. The sequ
 
 ## Trimming
 
-Dipvane's falling trip is trimmed at production test by a five-bit code. The SoC's fuse read-out can run only after reset_n releases, so the part keeps the code in a latch of its own: the SoC (or the tester) puts the code on trim[4:0] and raises trim_load, and the code acts from then on. The latch is cleared to code 0 only when the supply falls far enough to stop the detector's bias: a 2 ms sag to 0.85 V cleared it and one to 0.95 V kept it at every corner (trimhold deck, outside CI, commit 4ccac46). A sag that asserts reset_n but stays above that keeps the code, so a part trimmed upwards does not cycle through resets while the rail rests between its untrimmed and its trimmed trip, and after a power cycle the part starts untrimmed, as with blank fuses. Load the code whenever reset_n releases after a power-up; loading the same code again at any time is harmless.
+Dipvane's falling trip is trimmed at production test by a five-bit code. The SoC's fuse read-out can run only after reset_n releases, so the part keeps the code in a latch of its own: the SoC (or the tester) puts the code on trim[4:0] and raises trim_load, and the code acts from then on. The latch is cleared to code 0 only when the supply falls far enough to stop the detector's bias: a 2 ms sag to 0.85 V cleared it and one to 0.95 V kept it at every corner (trimhold deck, outside CI, commits 4ccac46 and c2ed65c). A sag that asserts reset_n but stays above that keeps the code, so a part trimmed upwards does not cycle through resets while the rail rests between its untrimmed and its trimmed trip, and after a power cycle the part starts untrimmed, as with blank fuses. Load the code whenever reset_n releases after a power-up; loading the same code again at any time is harmless.
 
 Each code step moves the falling trip, the rising trip and the test trip by about 0.5% (7.5 mV at 1.50 V). Code −16 lowers the falling trip by about 120 mV and code +15 raises it by about 112 mV, which covers the untrimmed spread over process and mismatch. The step between adjacent codes stays within 0.5 to 1.5 nominal steps and the trip rises with the code at every corner and temperature and over mismatch (trimsweep bench).
 
 ![Falling trip against trim code](curve_trim_code.png)
 
-The dots are the static falling trips at 27 C at codes −16, −8, 0, 8 and 15 (ramp bench), and the lines the trips that the trimsweep bench's tap ratios give for every code from code 0's static trip; the two agree within 1.8 mV. At tt the trip runs from 1.383 V at code −16 to 1.619 V at +15, at ss_cold from 1.340 to 1.570 V and at ff_hot from 1.424 to 1.667 V, so each corner reaches 1.50 V well inside the range (`make curves` on commit 4ccac46, extracted core).
+The dots are the static falling trips at 27 C at codes −16, −8, 0, 8 and 15 (ramp bench), and the lines the trips that the trimsweep bench's tap ratios give for every code from code 0's static trip; the two agree within 2.1 mV. At tt the trip runs from 1.380 V at code −16 to 1.616 V at +15, at ss_cold from 1.338 to 1.567 V and at ff_hot from 1.422 to 1.665 V, so each corner reaches 1.50 V well inside the range (`make curves` on commit 3187478, extracted core).
 
 ### Procedure
 
@@ -208,10 +208,10 @@ The trim bench runs exactly this search on the transistor-level detector, with t
 | ss | +6 | 1.5025 V | 1.5010 V | 1.4994 V | −0.6 to +2.5 mV |
 | ff | −6 | 1.4986 V | 1.5006 V | 1.5061 V | −1.4 to +6.1 mV |
 | tt, 30 samples | −4 to +3 | | 1.4963 to 1.5037 V | | −3.7 to +3.7 mV |
-| ss, 30 samples | +2 to +9 | 1.4979 to 1.5053 V | | | −2.1 to +5.3 mV |
-| ff, 30 samples | −9 to −4 | | | 1.5010 to 1.5104 V | +1.0 to +10.4 mV |
+| ss, 30 samples | +1 to +9 | 1.4975 to 1.5053 V | | | −2.5 to +5.3 mV |
+| ff, 30 samples | −10 to −3 | | | 1.5002 to 1.5123 V | +0.2 to +12.3 mV |
 
-The corners and the tt samples are from the CI run on commit 70f70e8 (trim bench, extracted core), and the ss and ff samples from `make trimsamples` on the same commit, outside CI. Every search read its levels 1.108 ms after they settled, and no run counted a flag error on its falling search. The ff errors lean high at 70 C because the search runs at 27 C and the trip at ff rises by about 5.5 mV from 27 to 70 C, on top of up to half a step of the code's own rounding.
+The corners and the tt samples are from `signoff run` on commit 96e8e46 (trim bench, extracted core), and the ss and ff samples from `make trimsamples` on commit 3187478, whose circuit is the same, outside CI. Every search read its levels 1.108 ms after they settled, and no run counted a flag error on its falling search. The ff errors lean high at 70 C because the search runs at 27 C and the trip at ff rises by about 5.5 mV from 27 to 70 C, on top of up to half a step of the code's own rounding.
 
 ## Reference design
 

@@ -93,7 +93,7 @@ The trimsweep bench loads every one of the 32 codes into the latch through its p
 
 The latch is cleared by the PTAT source's start-up leg, never by reset_n. The leg's kick is high from about 0.6 V of a power-up until the bias runs, and again after any supply loss deep enough to collapse the bias (see the PTAT source). That is the IP's own supply-loss condition: a sag that asserts reset_n but leaves the bias running keeps the code, and a collapse of the rail brings back code 0, where every untrimmed row holds. On scratch power-ups of 1 µs, 100 µs and 10 ms at tt, ss and ff, the latch ended at code 0 every time, and on the slow ramps the kick let go at 0.88 to 1.07 V, so the latch's lvt PMOS are sized to settle at 0.9 V. The whole latch leaks 0.04 nA at tt and 0.3 nA at ff and 70 C (scratch decks, outside the project).
 
-The trimhold bench checks the latch on the whole detector at every corner. After the power-up it finds the untrimmed falling trip with a short settled search, rests the supply 70 mV above it (between the untrimmed rising trip and the trip at code +15) with the flag low, and loads code +15: the flag must release, so the code acts while reset_n is low. It then sags to 1.49 V for 20 ms, below the trimmed trip: the flag asserts once and stays low, with no reset cycling, and the code survives. A 2 ms sag to 1.1 V also keeps the code. A power cycle to 0 V brings back code 0, and the next search finds the untrimmed trip again. Rows trim_rest_hold, trim_sag_hold, trim_code_hold and trim_cycle_trip hold these at every corner (all four read 0 at every corner in `signoff run` on commit 96e8e46; the untrimmed falling trips there were 1.5003, 1.4572 and 1.5528 V at tt, ss_cold and ff_hot, the same before and after the power cycle, and each sag asserted the flag once and released it never). Where the code is lost was found with the same deck and a deeper second sag (`signoff sim signoff/dipvane.toml trimhold --corner tt,ss_cold,ff_hot --at deep_level=0.85,0.95` on commit 4ccac46, outside CI): at every corner a 2 ms sag to 0.95 V kept code +15, and one to 0.85 V cleared it to 0, because there the bias collapses and the start-up leg kicks again. trim_code_hold reads those cleared runs as one mismatch each, as it should for a deck that expects the code to survive.
+The trimhold bench checks the latch on the whole detector at every corner. After the power-up it finds the untrimmed falling trip with a short settled search, rests the supply 70 mV above it (between the untrimmed rising trip and the trip at code +15) with the flag low, and loads code +15: the flag must release, so the code acts while reset_n is low. It then sags to 1.49 V for 20 ms, below the trimmed trip: the flag asserts once and stays low, with no reset cycling, and the code survives. A 2 ms sag to 1.1 V also keeps the code. A power cycle to 0 V brings back code 0, and the next search finds the untrimmed trip again. Rows trim_rest_hold, trim_sag_hold, trim_code_hold and trim_cycle_trip hold these at every corner (all four read 0 at every corner in `signoff run` on commit 96e8e46; the untrimmed falling trips there were 1.5003, 1.4572 and 1.5528 V at tt, ss_cold and ff_hot, the same before and after the power cycle, and each sag asserted the flag once and released it never). Where the code is lost was found with the same deck and a deeper second sag (`signoff sim signoff/dipvane.toml trimhold --corner tt,ss_cold,ff_hot --at deep_level=0.85,0.95` on commit 4ccac46 and again on commit c2ed65c, outside CI): at every corner a 2 ms sag to 0.95 V kept code +15, and one to 0.85 V cleared it to 0, because there the bias collapses and the start-up leg kicks again. trim_code_hold reads those cleared runs as one mismatch each, as it should for a deck that expects the code to survive.
 
 The idle bench reads the supply current with every code pin driven high from the supply and with them left open: 293.091 and 293.093 nA at tt, against 293.093 nA with the pins tied low (row idd_trim_pins, at most 400 nA, `signoff run` on commit 96e8e46).
 
@@ -101,7 +101,7 @@ The idle bench reads the supply current with every code pin driven high from the
 
 The trim bench runs the production tester's search on the whole detector in one transient a sample, with the tester (`tb/trim_tester.sv`) in Icarus through ngspice's d_cosim, driving the code pins and trim_load through 1 kohm with 100 ns edges. The search runs at 27 C on the corner's process and mismatch sample. The tester polls reset_n every 10 µs until the power-up release, for at most 2.1 ms, and waits 50 µs more. For each of five successive-approximation steps, most significant bit first on the offset code (code + 16), it puts the trial code on the pins at 1.8 V, pulses trim_load for 10 µs, drops the pins again, brings the supply down through a 30 µs filter to 1.50 V plus half a step (1.50375 V) and reads reset_n 1.3 ms later, when the level has been settled within 0.5 mV for at least 1 ms. A high flag keeps the bit. The supply then returns to 1.8 V: after a high flag the tester waits 250 µs, and after a low one it polls for the release, for at most 1.6 ms (longer than the slowest t_ready), and waits 50 µs more. A release that does not come ends the search with a line that the bench refuses. At the end it loads the chosen code. Reading at half a step above 1.50 V picks the code whose trip lies nearest 1.50 V, not the one just below it, and the settled hold keeps the comparator's regeneration lag under about 0.5 mV (the design review's P3). A search takes 8.6 to 9.9 ms over the nominal runs and the 30 tt samples (`signoff run` on commit 96e8e46), depending on how many trials assert the flag. The first version of the tester waited fixed times (2.1 ms after power-up and 1.6 ms after each low reading), which took 11.4 to 14.1 ms (`make trimsamples` on commit 4ccac46); polling the flag took about 3 ms off and costs a tester nothing, because it reads reset_n anyway.
 
-`dipvane/trim.py` judges the waveform as well as the tester's lines: every trial must load the code that the earlier readings ask for, at the nominal supply with the flag released, the latch must hold it when the flag is read, the level must have settled for 1 ms, and the flag that the tester read must be the one on the waveform. It then runs the ramp deck's falling search at the chosen code on the same header and netlist, so with the same mismatch sample, at the run's own temperature (0, 27 or 70 C), and reports the static falling trip and its error against 1.50 V. The search there runs eight halvings of 1.45 to 1.55 V, which leave the ramp bench's 0.39 mV bracket; a trimmed trip outside that range fails the search, as it would fail the window. The hysteresis moves with the code as the trip does: at 27 C it read 34.9 to 38.8 mV at code −16, 38.8 to 40.4 mV at code 0 and 42.3 to 43.5 mV at code +15 over the three corners (`make curves` on commit 4ccac46, the runs of the code-to-trip curve), well inside 20 to 60 mV.
+`dipvane/trim.py` judges the waveform as well as the tester's lines: every trial must load the code that the earlier readings ask for, at the nominal supply with the flag released, the latch must hold it when the flag is read, the level must have settled for 1 ms, and the flag that the tester read must be the one on the waveform. It then runs the ramp deck's falling search at the chosen code on the same header and netlist, so with the same mismatch sample, at the run's own temperature (0, 27 or 70 C), and reports the static falling trip and its error against 1.50 V. The search there runs eight halvings of 1.45 to 1.55 V, which leave the ramp bench's 0.39 mV bracket; a trimmed trip outside that range fails the search, as it would fail the window. The hysteresis moves with the code as the trip does: at 27 C it read 40.4 to 41.6 mV at code −16, 43.5 to 45.1 mV at code 0 and 47.4 to 48.6 mV at code +15 over the three corners (`make curves` on commit 3187478, the runs of the code-to-trip curve), inside 20 to 60 mV.
 
 | Corner | Code | Falling trip at 0 C | at 27 C | at 70 C | Error against 1.50 V |
 | --- | --- | --- | --- | --- | --- |
@@ -112,16 +112,16 @@ The trim bench runs the production tester's search on the whole detector in one 
 
 These are from `signoff run` on commit 96e8e46 (trim bench, extracted core). Every search read its levels 1.108 ms after they settled, and no run counted a flag error on its falling search. The ff errors lean high at 70 C because the search runs at 27 C and the trip at ff rises by about 5.5 mV from 27 to 70 C, on top of up to half a step of the code's own rounding.
 
-The samples at ss_cold and ff_hot do not fit in CI's 30 minutes: one sample costs a search and a falling search, about a minute of a core while eight run at once, and CI already runs the 30 samples at tt. `make trimsamples` runs them, with the rows at the two corners' three temperatures. It ran on commit 70f70e8 (outside CI, 66 runs in 8 min 23 s with seven at a time), and every sample landed inside 1.485 to 1.515 V:
+The samples at ss_cold and ff_hot do not fit in CI's 30 minutes: one sample costs a search and a falling search, about a minute of a core while eight run at once, and CI already runs the 30 samples at tt. `make trimsamples` runs them, with the rows at the two corners' three temperatures. It ran on commit 3187478, whose circuit is that of commit 96e8e46 (outside CI, 66 runs in 14 min 28 s with five at a time while `make curves` shared the cores), and every sample landed inside 1.485 to 1.515 V:
 
 | Corner, temperature of the verification | Codes chosen | Trimmed falling trip | Error against 1.50 V |
 | --- | --- | --- | --- |
-| ss_cold, 0, 27 and 70 C, nominal | +6 | 1.5049, 1.5033 and 1.5022 V | +4.9, +3.3 and +2.1 mV |
-| ss_cold, 0 C, 30 samples | +2 to +9 | 1.4979 to 1.5053 V | −2.1 to +5.3 mV |
-| ff_hot, 0, 27 and 70 C, nominal | −6 | 1.5014, 1.5025 and 1.5080 V | +1.4, +2.5 and +8.0 mV |
-| ff_hot, 70 C, 30 samples | −9 to −4 | 1.5010 to 1.5104 V | +1.0 to +10.4 mV |
+| ss_cold, 0, 27 and 70 C, nominal | +6 | 1.5025, 1.5010 and 1.4994 V | +2.5, +1.0 and −0.6 mV |
+| ss_cold, 0 C, 30 samples | +1 to +9 | 1.4975 to 1.5053 V | −2.5 to +5.3 mV |
+| ff_hot, 0, 27 and 70 C, nominal | −6 | 1.4986, 1.5006 and 1.5061 V | −1.4, +0.6 and +6.1 mV |
+| ff_hot, 70 C, 30 samples | −10 to −3 | 1.5002 to 1.5123 V | +0.2 to +12.3 mV |
 
-No sample failed, and no run counted a flag error on its falling search. The ff_hot samples lean high for the reason above; the highest, 10.4 mV, keeps 31% of the 15 mV margin. The same target on commit 4ccac46, with the tester's fixed waits, trtol at 7 and the full ramp deck as the verification, chose the same codes and read the same trips for all 66 runs.
+No sample failed, and no run counted a flag error on its falling search. The ff_hot samples lean high for the reason above; the highest, 12.3 mV, keeps 18% of the 15 mV margin (31% on the fifth release's circuit, whose highest sample read 10.4 mV, on another draw of samples).
 
 ## Comparator
 
