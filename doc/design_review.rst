@@ -54,9 +54,11 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
        leaves the NMOS load no headroom at ff 70 C. The buffer's pair and its output NMOS at
        Vds = Vref have the same problem.
      - serious
-     - Both PMOS pairs have their n-well at vdd. Comparator load W/L of 4 or more. The buffer's
-       output NMOS is sized for a saturation voltage under 0.1 V.
-     - ramp and testread at ff_hot
+     - Both PMOS pairs have their n-well at vdd (since the sixth release on ``nwell_cmp``, which
+       sits at vdd at DC at ff and 70 C). Comparator load W/L of 4 or more. The buffer's output
+       NMOS is sized for a saturation voltage under 0.1 V.
+     - ramp and testread at ff_hot; rows pair_vsd_ramp and pair_vsd_slowup, and lowhold in
+       ``make crossings``
    * - DR5
      - With r = Vref/1.50 the falling trip lands half the hysteresis low, at 1.48 V.
      - moderate
@@ -308,9 +310,9 @@ A run named here is a bench of ``signoff/dipvane.toml`` at the corner given.
      - serious
      - Held well (R17); the lag found to belong to the tail (doc/design.md, Trip on a 1 V/ms
        fall), which went from 100 to 150 nA, paid by a divider at half the current and half the
-       second stage's current, with a tap compensation to vdd; 1.421 V at ss_cold and 0 C. Three
-       attempts leave the second draw's lowest sample at 1.389 to 1.393 V, so that figure stays
-       on the pending list.
+       second stage's current, with a tap compensation to vdd; 1.421 V at ss_cold and 0 C. After
+       three recorded attempts 2 of CI's 30 samples (1.397 V lowest) and 3 of a second draw's
+       (1.374 V) still trip below 1.40 V, so row fall_rate_samples_ss stays on the pending list.
      - fallrate rows fall_rate (every corner, 0, 27 and 70 C) and fall_rate_samples_ss (30
        samples at ss_cold); the second draw outside CI, recorded in doc/design.md
    * - R19

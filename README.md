@@ -112,7 +112,7 @@ The table below holds every row of the sign-off configuration with its worst fig
 
 The plot shows the ramp and dip benches at tt and 27 C on the extracted core (made by `make curves`). On the ramp the supply rises in 100 µs, and the bench then searches for the static falling trip with settled levels, rests at 1.2 V and 1.1 V, searches for the static rising trip, and ends at 1.8 V and 1.95 V. The flag follows the comparator down at once and up one t_ready later. On the dip bench the flag stays low for at least t_ready after a 20 µs dip to 0.8 V and after a power cycle. Every trip and hysteresis figure is static, read with a lag under 1 mV (`doc/design.md`, Static trips).
 
-Every one of the 30 mismatch samples holds the static hysteresis within 20 to 60 mV at tt, ss_cold and ff_hot (27.1 to 55.6 mV; sigma 5.2 mV around 45.2 mV at tt) and the falling trip within 1.40 to 1.60 V at ss_cold and ff_hot (1.434 to 1.588 V). The held input well, the doubled tail and the halved divider added and moved devices, which shifts the order of the mismatch draws, so these are other samples than the fifth release's. A second fixed draw (seed 7), run outside CI, holds every sample row except the trip at 1 V/ms at ss_cold, where 3 of 30 samples trip at 1.374 to 1.40 V; that figure stays on the pending list after three recorded attempts (`doc/design.md`, Trip on a 1 V/ms fall and Second draw). The falling trip's sigma reads 12.9 to 13.5 mV here and 15.0 to 15.1 mV on the second draw, so the 12 mV stretch goal is missed. The input well cannot be held within 20 mV of vdd at DC at ss and 0 C, where the pair's junction leakage leaves it 117 to 138 mV low, and row well_dc stays on the pending list with that figure (`doc/design.md`, Input well).
+Every one of the 30 mismatch samples holds the static hysteresis within 20 to 60 mV at tt, ss_cold and ff_hot (27.1 to 55.6 mV; sigma 5.2 mV around 45.2 mV at tt) and the falling trip within 1.40 to 1.60 V at ss_cold and ff_hot (1.434 to 1.588 V). The held input well, the larger tail and the halved divider added and moved devices, which shifts the order of the mismatch draws, so these are other samples than the fifth release's. The trip at 1 V/ms at ss_cold misses on 2 of CI's 30 samples (1.397 V lowest), and a second fixed draw (seed 7), run outside CI, holds every other sample row and misses that one on 3 samples (1.374 V lowest); row fall_rate_samples_ss stays on the pending list after three recorded attempts (`doc/design.md`, Trip on a 1 V/ms fall and Second draw). The falling trip's sigma reads 12.9 to 13.5 mV here and 15.0 to 15.1 mV on the second draw, so the 12 mV stretch goal is missed. The input well cannot be held within 20 mV of vdd at DC at ss and 0 C, where the pair's junction leakage leaves it 117 to 138 mV low, and row well_dc stays on the pending list with that figure (`doc/design.md`, Input well).
 
 Every corner trims into 1.485 to 1.515 V: the search at 27 C picks code −1 at tt, +6 at ss_cold and −6 at ff_hot, and the trimmed falling trip is 1.4967 to 1.5080 V at 0, 27 and 70 C, and 1.4955 to 1.5037 V over the 30 samples at tt, each at its own code (trim bench). The datasheet gives the trim procedure and the trimmed accuracy by corner and temperature.
 

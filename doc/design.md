@@ -64,7 +64,7 @@ The tap sees about 1.4 pF: the input pair's gate, the switches and the string's 
 
 The input pair works in deep weak inversion, where most of each gate's capacitance (0.51 to 0.60 pF a side) goes to the n-well rather than to the channel. With the well at vdd, both inputs were coupled to the supply, and on the step bench's fall from 1.8 to 1.3 V in 10 µs vref dipped 16 to 17 mV and the flag waited for it to recover, up to 44.6 µs at ss_cold. So the pair's well, and that of the test buffer's input pair, which the mux keeps on vref while test_sel is low, sit on a node of their own, `nwell_cmp`. A pfet_01v8_lvt diode (W 4 / L 1) with its body on `nwell_cmp` charges the node from vdd, and a 50 × 50 µm MIM (5 pF) holds it. The node follows every rise through the diode, so after a 100 µs power-up the well is up with the supply and the pair's sources are never forward-biased into it, which a resistor from vdd slow enough to hold a fall could not give. On a fall the diode is reversed and the node droops only by leakage. In scratch runs of the step deck, 200 µs after the fall the well was still 0.33 V above the supply at ss_cold and 0.44 V at tt, and it had fallen by 80 mV at ff_hot, where the diode leaks most. A 4 / 0.5 diode lost the well within 200 µs at ff_hot.
 
-The figures below are from `signoff run signoff/dipvane.toml` on commit 5858dc4 (extracted core), whose well and comparator are those of the release.
+The figures below are from `signoff run signoff/dipvane.toml` on commit 96e8e46 (extracted core).
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -74,12 +74,12 @@ The figures below are from `signoff run signoff/dipvane.toml` on commit 5858dc4 
 | Well below vdd 3 ms after a 100 µs power-up | 54 mV | 168 mV | 0.9 mV |
 | Well below vdd after 2 s at 1.1, 1.8 and 1.95 V, wellhold, corner's temperature (row well_dc, at most 20 mV) | 22 to 34 mV | 117 to 138 mV | 0.6 to 0.9 mV |
 | Pair source-drain voltage while the flag is released, ramp at 0, 27 and 70 C (row pair_vsd_ramp) | 216 to 272 mV | 246 to 301 mV | 186 to 244 mV |
-| The same on the 10 ms power-up, slowup (row pair_vsd_slowup) | 252 mV | 300 mV | 194 mV |
-| Well below and above vdd while the flag is released, ramp at the corner's temperature | 168 and 274 mV | 279 and 235 mV | 70 and 334 mV |
+| The same on the 10 ms power-up, slowup (row pair_vsd_slowup) | 253 mV | 300 mV | 194 mV |
+| Well below and above vdd while the flag is released, ramp at the corner's temperature | 168 and 270 mV | 279 and 292 mV | 70 and 334 mV |
 
-The ramp's falling search walks down from 1.8 V, so it reads the static falling trip with the well 0.23 to 0.38 V above the supply. With the well tied to vdd in scratch runs of the same decks (commit eef8b0e, ramp at tt 27 C, ss_cold 0 C and ff_hot 70 C), the falling trip moved by −0.4, 0 and +0.8 mV and the rising trip by at most 0.4 mV, because the well is common to both sides of the pair.
+The ramp's falling search walks down from 1.8 V, so it reads the static falling trip with the well 0.27 to 0.38 V above the supply. With the well tied to vdd in scratch runs of the same decks (commit eef8b0e, ramp at tt 27 C, ss_cold 0 C and ff_hot 70 C), the falling trip moved by −0.4, 0 and +0.8 mV and the rising trip by at most 0.4 mV, because the well is common to both sides of the pair.
 
-The well cannot be held within 20 mV of vdd at DC at every corner, and row well_dc stays open. At ss and 0 C the pair's source and drain junctions take about 2.6 pA a device from the well, about 26 pA with the test buffer's pair, and the diode must carry that. A diode's forward current at a small drop and its reverse leakage after a fall are in a fixed ratio, about e^(V/nUT), whatever its size, so a diode that carries 26 pA within 20 mV at ss and 0 C leaks some 50 times more at ff and 70 C and lets the well go after a fall. We ran three diodes on the wellhold bench at ss_cold, 0 C and 1.1 V, 2 s after power-up: 4 / 1 left the well 118 mV low, 4 / 0.5 81 mV and 40 / 0.5 57 mV, and with 40 / 0.5 vref moved 7.1 mV on the step at ff_hot. The design keeps 4 / 1. A well 118 to 138 mV below vdd at ss and 0 C costs nothing that a row sees: the well's job at DC is to lift the pair's source with the body effect at 1.1 V, ff and 70 C, where the diode holds it within 0.6 mV and the pair keeps 60 mV of source-drain voltage (wellhold after 2 s at 1.1 V, same run), and at ss and 0 C the pair has 199 mV there (wellhold, same run).
+The well cannot be held within 20 mV of vdd at DC at every corner, and row well_dc stays open. At ss and 0 C the pair's source and drain junctions take about 2.6 pA a device from the well, about 26 pA with the test buffer's pair, and the diode must carry that. A diode's forward current at a small drop and its reverse leakage after a fall are in a fixed ratio, about e^(V/nUT), whatever its size, so a diode that carries 26 pA within 20 mV at ss and 0 C leaks some 50 times more at ff and 70 C and lets the well go after a fall. We ran three diodes on the wellhold bench at ss_cold, 0 C and 1.1 V, 2 s after power-up: 4 / 1 left the well 118 mV low, 4 / 0.5 81 mV and 40 / 0.5 57 mV, and with 40 / 0.5 vref moved 7.1 mV on the step at ff_hot. The design keeps 4 / 1. A well 117 to 138 mV below vdd at ss and 0 C costs nothing that a row sees: the well's job at DC is to lift the pair's source with the body effect at 1.1 V, ff and 70 C, where the diode holds it within 0.6 mV and the pair keeps 60 mV of source-drain voltage (wellhold after 2 s at 1.1 V, same run), and at ss and 0 C the pair has 199 mV there (wellhold, same run).
 
 ## Trim code
 
@@ -137,11 +137,11 @@ We came to this load because the first one, a plain weak-inversion latch of nfet
 
 By hand that is about 0.4 mV of hysteresis sigma at the input, about 5 mV at vdd, and 30 ramp samples at tt read 4.6 mV of static hysteresis sigma (mean 40.5 mV, CI run on commit dfae987, extracted core). The devices are lvt because nfet_01v8 with a 70 mV resistor drop left the input pair only about 60 mV of source-drain voltage at ff and 70 C, and the hysteresis there collapsed to 3.3 mV at vdd. The resistors were first 25% longer (about 70 mV of drop), which left the pair 46.8 mV at ff, 70 C and 1.1 V in the crossings run. They were shortened for headroom, and the cross-coupled ratio came down from 1.17 to 1.16 (see the design failures). Longer resistors also make the hysteresis at ff_hot fall further behind tt.
 
-The ratio was 1.1725 from the fourth release, which centred the static hysteresis in its 20 to 60 mV window at the time (corners 33.0 to 40.4 mV, CI samples 25.2 to 49.8 mV). With the tail and latch of the sixth release and that ratio, the corners read 33.4 to 42.7 mV, with ff_hot at 70 C about 8 mV below the others (`signoff sim` of the ramp bench before commit 5858dc4). The ratio is now 1.1785, which lifts the hysteresis by about 2.5 mV, so that the lowest ff_hot sample and the highest ss_cold sample sit about equally far inside the window (see Second draw). A larger ratio also lowers the falling trip by half the added hysteresis.
+The ratio was 1.1725 from the fourth release, which centred the static hysteresis in its 20 to 60 mV window at the time (corners 33.0 to 40.4 mV, CI samples 25.2 to 49.8 mV). With the tail and latch of the sixth release and that ratio, the corners read 33.4 to 43.1 mV, with ff_hot at 70 C about 8 mV below the others (`signoff sim` of the ramp bench before commit 5858dc4). The ratio is now 1.1785, which lifts the hysteresis by 2 to 4 mV, so that the lowest ff_hot sample and the highest ss_cold sample sit about equally far inside the window (see Second draw). A larger ratio also lowers the falling trip by half the added hysteresis.
 
 ### Trip on a 1 V/ms fall
 
-On a linear fall at 1 V/ms the flag asserts below the static falling trip by the comparator's regeneration lag. With the well held, vref sags by under 1 mV at vdd on that fall, and on the fourth release's circuit the lag at ss and 0 C was 44.6 mV (static 1.4607 V, fallrate 1.4161 V). To find which stage owns it, we ran the fallrate and ramp decks on scratch copies of the netlist at ss and 0 C (extracted core, the fallrate and ramp runs of `signoff sim`, ngspice rerun in their folders) with the tail, the sinks and the second stage changed one at a time:
+On a linear fall at 1 V/ms the flag asserts below the static falling trip by the comparator's regeneration lag. With the well held and the fourth release's comparator, the lag at ss and 0 C was 44.6 mV (static 1.4607 V, fallrate 1.4161 V). To find which stage owns it, we ran the fallrate and ramp decks on scratch copies of the netlist at ss and 0 C (extracted core, the fallrate and ramp runs of `signoff sim`, ngspice rerun in their folders) with the tail, the sinks and the second stage changed one at a time:
 
 | Change (tail, sinks, second stage in nA) | Static falling trip | Trip at 1 V/ms | Lag |
 | --- | --- | --- | --- |
@@ -156,9 +156,9 @@ On a linear fall at 1 V/ms the flag asserts below the static falling trip by the
 | 100, 20, 5 | 1.4607 V | 1.4163 V | 44.4 mV |
 | 100, 20, 10, latch devices at 71% of their area | 1.4607 V | 1.4210 V | 39.7 mV |
 
-The tail owns the lag, which goes about as its inverse square root, because the pair's current difference charges the latch's gate capacitance. The sinks and the second stage hardly matter, and more second-stage current even slows the trip a little. Raising the tail alone also raises the latch's current and with it the hysteresis (54 to 68 mV), so the sinks grow with it. The reset path may take 300 nA at tt, and the detector drew 269 nA, so the current came from the divider: at half the current (36 nA) it freed 36 nA, the second stage's half unit freed 5 nA, and the tail went to 150 nA with the sinks at 30 nA (+60 nA). The detector now draws 293.1 nA at tt and 27 C at code 0 (`signoff run` on commit 96e8e46), and 296.2 nA at code −16 and 290.6 nA at code +15, where the string is shortest and longest (scratch copies of the idle deck with the ramp deck's trim code block, on that run's netlist), so the reset path stays within its 300 nA at every code and leaves the early warning about 104 nA of the specification's 400 nA. The halved string's tap lagged the fall by 5 mV more, which the tap compensation to vdd took back (see Divider). With the latch's resistors scaled to the new current, the trip at 1 V/ms is 1.421 V at ss and 0 C against 1.408 V before, and the lag 37.5 mV.
+The tail owns the lag, which goes about as its inverse square root, because the pair's current difference charges the latch's gate capacitance. The sinks and the second stage hardly matter, and more second-stage current even slows the trip a little. Raising the tail alone also raises the latch's current and with it the hysteresis (54 to 68 mV), so the sinks grow with it. The reset path may take 300 nA at tt, and the detector drew 269 nA, so the current came from the divider: at half the current (36 nA) it freed 36 nA, the second stage's half unit freed 5 nA, and the tail went to 150 nA with the sinks at 30 nA (+60 nA). The detector now draws 293.1 nA at tt and 27 C at code 0 (`signoff run` on commit 96e8e46), and 296.2 nA at code −16 and 290.6 nA at code +15, where the string is shortest and longest (scratch copies of the idle deck with the ramp deck's trim code block, on that run's netlist), so the reset path stays within its 300 nA at every code and leaves the early warning about 104 nA of the specification's 400 nA. The halved string's tap lagged the fall by 5 mV more, which the tap compensation to vdd took back (see Divider). With the latch's resistors scaled to the new current, the trip at 1 V/ms is 1.421 V at ss and 0 C against 1.408 V before, and the lag 37.1 mV (`signoff run` on commit 96e8e46).
 
-The design aim of 1.425 V at ss and 0 C is missed by 4 mV, and row fall_rate_samples_ss holds on CI's draw but not on the second (see Second draw). We made three attempts, each on the 30 samples of both draws at ss and 0 C (`signoff sim ... fallrate --samples 30`, with `--seed 7` for the second draw):
+The design aim of 1.425 V at ss and 0 C is missed by 4 mV, and row fall_rate_samples_ss misses on both draws (see Second draw). We made three attempts, each on the 30 samples of both draws at ss and 0 C (`signoff sim ... fallrate --samples 30`, with `--seed 7` for the second draw):
 
 | Attempt | Supply current at tt | Trip at 1 V/ms, nominal | CI's draw | Second draw |
 | --- | --- | --- | --- | --- |
@@ -166,7 +166,7 @@ The design aim of 1.425 V at ss and 0 C is missed by 4 mV, and row fall_rate_sam
 | 2. as 1, latch devices at 71% of their area | 293 nA | 1.4263 V | 1.4097 to 1.4625 V | 1.3934 to 1.4506 V |
 | 3. as 1, tail 200 nA, sinks 40 nA | 353 nA | 1.4263 V | | 1.3825 to 1.4506 V |
 
-These ran on commit 5858dc4 with the cross-coupled ratio at 1.1725 and the string in halves, before the string went back to whole devices; the second draw of this design is in Second draw. No attempt lifts the lowest sample of the second draw to 1.40 V, because that sample's static falling trip is low: the trip's sigma at ss_cold is 13 to 14 mV, the lag is 37 mV, and the lowest of 30 samples lies about 2.1 sigma below 1.460 V. Closing it with current alone would take the lag to about 25 mV, a tail of about 300 nA by the square-root law, or about 440 nA for the whole detector at tt, past the specification's 400 nA. Attempt 3 did not move the lowest sample at all, and the trip's sigma on that draw grew from 12.8 to 14.3 mV. Smaller latch devices (attempt 2) gain 4 mV and widen the hysteresis spread, so the design keeps attempt 1. The trip at 1 V/ms on the second draw stays on the pending list with its best figure, 1.3934 V.
+These ran before commit 5858dc4, with the cross-coupled ratio at 1.1725 and the string in halves. On this release's circuit (commit 96e8e46) CI's draw reads 1.3973 to 1.4559 V, two samples below 1.40 V, and the second draw 1.374 to 1.446 V, three below: the new string and the new ratio reorder and move the samples. No attempt lifts the lowest sample of the second draw to 1.40 V, because that sample's static falling trip is low: the trip's sigma at ss_cold is 13 to 14 mV, the lag is 37 mV, and the lowest of 30 samples lies about 2.1 sigma below 1.460 V. Closing it with current alone would take the lag to about 25 mV, a tail of about 300 nA by the square-root law, or about 440 nA for the whole detector at tt, past the specification's 400 nA. Attempt 3 did not move the lowest sample at all, and the trip's sigma on that draw grew from 12.8 to 14.3 mV. Smaller latch devices (attempt 2) gain 4 mV and widen the hysteresis spread, so the design keeps attempt 1. Row fall_rate_samples_ss stays on the pending list with these figures; the best of the attempts on the second draw was 1.3934 V.
 
 The comparator's budgets at the input follow from the ratio:
 
@@ -354,7 +354,7 @@ A run takes 3 to 4 minutes a corner. The deck sets `xtrtol` to 7, because XSPICE
 
 ## Second draw
 
-Every sample row was run once more on a second fixed draw of 30 samples (`signoff sim signoff/dipvane.toml ramp --corner tt,ss_cold,ff_hot --samples 30 --seed 7`, and `step fallrate --corner ss_cold --samples 30 --seed 7`, on commit eef8b0e, whose circuit is this release's). The first draw is CI's, from `signoff sim` of the same benches without `--seed` on the same commit.
+Every sample row was run once more on a second fixed draw of 30 samples (`signoff sim signoff/dipvane.toml ramp --corner tt,ss_cold,ff_hot --samples 30 --seed 7`, and `step fallrate --corner ss_cold --samples 30 --seed 7`, on commit eef8b0e, whose circuit is this release's). The first draw is CI's: the ramp rows from `signoff sim` of the same bench without `--seed` on the same commit, and the step and fallrate rows from `signoff run` on commit 96e8e46.
 
 | Row | Window | CI's draw | Second draw |
 | --- | --- | --- | --- |
@@ -363,10 +363,10 @@ Every sample row was run once more on a second fixed draw of 30 samples (`signof
 | hyst_samples_ff | 20 to 60 mV | 27.1 to 47.4 mV | 24.0 to 47.4 mV |
 | trip_samples_ss | 1.40 to 1.60 V | 1.4338 to 1.4912 V | 1.4115 to 1.4822 V |
 | trip_samples_ff | 1.40 to 1.60 V | 1.5311 to 1.5877 V | 1.5061 to 1.5779 V |
-| fall_assert_samples_ss | at most 50 µs | see the README | 16.9 to 25.0 µs |
-| fall_rate_samples_ss | 1.40 to 1.60 V | see the README | 1.374 to 1.446 V, 3 samples below 1.40 V |
+| fall_assert_samples_ss | at most 50 µs | 17.0 to 21.6 µs | 16.9 to 25.0 µs |
+| fall_rate_samples_ss | 1.40 to 1.60 V | 1.3973 to 1.4559 V, 2 samples below 1.40 V | 1.374 to 1.446 V, 3 samples below 1.40 V |
 
-Over both draws the lowest ff_hot hysteresis sample sits 4.0 mV inside 20 mV and the highest ss_cold one 4.4 mV inside 60 mV, which is the centring asked of the cross-coupled ratio. Every sample of both draws is inside its window except three samples of the trip at 1 V/ms on the second draw, which stay on the pending list (see Trip on a 1 V/ms fall). The step assertion stays within the 35 µs design aim on every sample of both draws. The falling trip's sigma is 12.9 to 13.5 mV on CI's draw and 15.0 to 15.1 mV on the second, against the specification's 25 mV; the 12 mV stretch goal is missed on both.
+Over both draws the lowest ff_hot hysteresis sample sits 4.0 mV inside 20 mV and the highest ss_cold one 4.4 mV inside 60 mV, which is the centring asked of the cross-coupled ratio. Every sample of both draws is inside its window except the trip at 1 V/ms, with two samples below 1.40 V on CI's draw and three on the second, which stays on the pending list (see Trip on a 1 V/ms fall). The step assertion stays within the 35 µs design aim on every sample of both draws. The falling trip's sigma is 12.9 to 13.5 mV on CI's draw and 15.0 to 15.1 mV on the second, against the specification's 25 mV; the 12 mV stretch goal is missed on both.
 
 ## Results
 

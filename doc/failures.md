@@ -130,3 +130,5 @@ where it was a bench of the project.
 - **Trim segments split in halves.** A first halved-current divider drew every segment as two devices in series. The midpoint of a shorted segment carries no current, and in the ramp bench's tt sample 2 one settled near −4e9 V in the poly model's false state, with 0.7 mA flowing back into the supply, so the search's held level ended 0.7 mV off its target and the post refused the run. The trim segments are single devices of twice the length; the top and bottom legs, whose midpoints carry the string's current, stay in halves.
 - **The tap lagged the supply without the pair's well coupling.** With the well held, the tap's 1.4 pF all went to quiet nodes, and at the halved current (3.7 Mohm behind the tap) vtap lagged a 1 V/ms fall by 5 mV at vdd, which cost the fallrate trip 5 mV. A 7 × 7 um MIM from vtap to vdd balanced tt and ss_cold but made the tap lead at ff_hot, so it is 6 × 6 um.
 - **Scratch runs without the run's .spiceinit.** The first scratch reruns of sign-off decks ran ngspice without the `ngbehavior=hsa` of the run folder's `.spiceinit`, and the tt sample 2 false state above did not show. Every scratch run since sets HOME to the run's spice folder.
+- **A sign-off run over 30 minutes.** The first whole sign-off run of this release (commit 5858dc4) took 30 min 48 s on 8 cores, against the fifth release's 19 to 21 min, because the string drawn in halves made every whole-detector run about 60% longer in the poly model (a ramp run at tt, 27 C: 56 s with ten top devices, 92 s with twenty, three runs at a time). The string went back to ten and six devices of twice the length, and the run took 24 min 4 s on commit 96e8e46, with the new fallrate and step samples and the wellhold bench.
+- **make sim stopped before its table.** With a row of the pending list missed at tt (well_dc), `signoff sim` ends non-zero, and the new single-run `make sim` stopped before printing the table. It now prints the table and the pending list and then returns signoff's status.
