@@ -1,8 +1,9 @@
-* Dipvane lowhold: powered up to {vdd} below the trip and held, so the flag must stay low
+* Dipvane lowhold: powered up to {vdd} in 100 us and held for t_end; below the trip the flag must stay low
 .lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../ip/dipvane.spice
 
-.param t_end=4m
+.param t_end=4m t_max=1u
+.csparam t_end_c={t_end}
 
 vsupply supply 0 pwl(0 0 100u {vdd} {t_end} {vdd})
 rsupply supply vdd 1
@@ -29,21 +30,21 @@ catest atest 0 50p
 ratest atest 0 1meg
 
 .option method=gear
-.tran 1u {t_end} uic
+.tran 1u {t_end} 0 {t_max} uic
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(xdut.cmp_out) v(xdut.vref) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn) v(xdut.nwell_cmp)
 run
 
-* flag and comparator over the hold, and the input pair's source-drain voltage at its end
-meas tran flag_max max v(reset_n) from=200u to=4m
-meas tran cmp_max max v(xdut.cmp_out) from=1m to=4m
-meas tran vref_end find v(xdut.vref) at=4m
-meas tran tail_end find v(xdut.xcomparator.tail) at=4m
-meas tran outp_end find v(xdut.xcomparator.outp) at=4m
-meas tran outn_end find v(xdut.xcomparator.outn) at=4m
-meas tran supply_end find v(vdd) at=4m
-meas tran well_end find v(xdut.nwell_cmp) at=4m
+* flag and comparator over the hold, and the input pair and its well at its end
+meas tran flag_max max v(reset_n) from=200u to=$&t_end_c
+meas tran cmp_max max v(xdut.cmp_out) from=1m to=$&t_end_c
+meas tran vref_end find v(xdut.vref) at=$&t_end_c
+meas tran tail_end find v(xdut.xcomparator.tail) at=$&t_end_c
+meas tran outp_end find v(xdut.xcomparator.outp) at=$&t_end_c
+meas tran outn_end find v(xdut.xcomparator.outn) at=$&t_end_c
+meas tran supply_end find v(vdd) at=$&t_end_c
+meas tran well_end find v(xdut.nwell_cmp) at=$&t_end_c
 let errors = (flag_max gt 0.5 * supply_end) + (cmp_max gt 0.5 * supply_end)
 let vsd_p_mv = (tail_end - outp_end) * 1e3
 let vsd_n_mv = (tail_end - outn_end) * 1e3

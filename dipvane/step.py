@@ -39,14 +39,18 @@ def reference_figures(time, vdd, vref, nwell_cmp, t_start):
     ]
 
 
-def measure_waves(time, vdd, reset_n):
-    t_start = fall_start(time, vdd, reset_n)
+def assertion_figures(time, vdd, reset_n, t_start):
     return [("assert_us", (assertion(time, vdd, reset_n, t_start) - t_start) * 1e6)]
+
+
+def measure_waves(time, vdd, reset_n):
+    return assertion_figures(time, vdd, reset_n, fall_start(time, vdd, reset_n))
 
 
 def measure_all(time, vdd, reset_n, vref, nwell_cmp):
     t_start = fall_start(time, vdd, reset_n)
-    return measure_waves(time, vdd, reset_n) + reference_figures(time, vdd, vref, nwell_cmp, t_start)
+    return assertion_figures(time, vdd, reset_n, t_start) + \
+        reference_figures(time, vdd, vref, nwell_cmp, t_start)
 
 
 def measure(path):

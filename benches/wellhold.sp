@@ -1,51 +1,0 @@
-* Dipvane wellhold: powered up to {vdd} in 100 us and held 2 s, where the input well has settled
-.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
-.include ../ip/dipvane.spice
-
-.param t_end=2
-
-vsupply supply 0 pwl(0 0 100u {vdd} {t_end} {vdd})
-rsupply supply vdd 1
-
-* test inputs held low through 1 kohm
-vlow low 0 0
-rtest_en low test_en 1k
-rtest_sel low test_sel 1k
-rtrip_test low trip_test 1k
-rtest_rst_n low test_rst_n 1k
-
-* trim code 0, trim_load held low
-rtrim_load low trim_load 1k
-rtrim4 low trim4 1k
-rtrim3 low trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
-
-xdut vdd 0 reset_n test_en test_sel trip_test test_rst_n atest
-+ trim_load trim4 trim3 trim2 trim1 trim0 dipvane
-creset reset_n 0 50f
-catest atest 0 50p
-ratest atest 0 1meg
-
-.option method=gear
-.tran 1u {t_end} 0 10m uic
-.control
-set num_threads=1
-save v(vdd) v(xdut.nwell_cmp) v(xdut.xcomparator.tail) v(xdut.xcomparator.outp) v(xdut.xcomparator.outn)
-run
-
-* well and pair at the end of the hold
-meas tran supply_end find v(vdd) at=2
-meas tran well_end find v(xdut.nwell_cmp) at=2
-meas tran tail_end find v(xdut.xcomparator.tail) at=2
-meas tran outp_end find v(xdut.xcomparator.outp) at=2
-meas tran outn_end find v(xdut.xcomparator.outn) at=2
-let well_drop_mv = (supply_end - well_end) * 1e3
-let vsd_p_mv = (tail_end - outp_end) * 1e3
-let vsd_n_mv = (tail_end - outn_end) * 1e3
-echo "well_drop_mv = $&well_drop_mv"
-echo "vsd_p_mv = $&vsd_p_mv"
-echo "vsd_n_mv = $&vsd_n_mv"
-.endc
-.end

@@ -64,7 +64,7 @@ The tap sees about 1.4 pF: the input pair's gate, the switches and the string's 
 
 The input pair works in deep weak inversion, where most of each gate's capacitance (0.51 to 0.60 pF a side) goes to the n-well rather than to the channel. With the well at vdd, both inputs were coupled to the supply, and on the step bench's fall from 1.8 to 1.3 V in 10 µs vref dipped 16 to 17 mV and the flag waited for it to recover, up to 44.6 µs at ss_cold. So the pair's well, and that of the test buffer's input pair, which the mux keeps on vref while test_sel is low, sit on a node of their own, `nwell_cmp`. A pfet_01v8_lvt diode (W 4 / L 1) with its body on `nwell_cmp` charges the node from vdd, and a 50 × 50 µm MIM (5 pF) holds it. The node follows every rise through the diode, so after a 100 µs power-up the well is up with the supply and the pair's sources are never forward-biased into it, which a resistor from vdd slow enough to hold a fall could not give. On a fall the diode is reversed and the node droops only by leakage. In scratch runs of the step deck, 200 µs after the fall the well was still 0.33 V above the supply at ss_cold and 0.44 V at tt, and it had fallen by 80 mV at ff_hot, where the diode leaks most. A 4 / 0.5 diode lost the well within 200 µs at ff_hot.
 
-The figures below are from `signoff run signoff/dipvane.toml` on commit 96e8e46 (extracted core).
+The figures below are from `signoff run signoff/dipvane.toml` on commit 96e8e46 (extracted core). The wellhold bench is the crossings' lowhold deck held for 2 s instead of 4 ms, with a longer largest time step; its flag errors mean something only below the trip, and no row of the sign-off configuration reads them.
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
