@@ -92,12 +92,14 @@ records:
 	done
 	$(PYTHON) -m dipvane.records $(RECORDS_DIR) doc/records.md
 
-# ACM figures of the reference pair at tt, 27 C and 1.8 V (schematic, which has the drawn core's DC)
+# ACM figures of the reference pair at tt, 27 C and 1.8 V, on the sign-off's models and simulator
+# settings (schematic, which has the drawn core's DC, and which keeps the device names that the
+# deck reads)
+ACM_DIR := build/acm
 acm:
-	mkdir -p build/acm
-	sed 's|\.\./ip/|../../ip/|' benches/acm.sp > build/acm/acm.sp
-	cd build/acm && ngspice -b acm.sp > acm.log 2>&1
-	$(PYTHON) -m dipvane.acm build/acm
+	@command -v signoff >/dev/null || { echo "error: signoff is not installed" >&2; exit 1; }
+	rm -rf $(ACM_DIR)
+	signoff sim $(CURVES_CONFIG) acm --corner tt --schematic --samples 0 --out $(ACM_DIR)
 
 # Datasheet curves from the extracted core, outside CI, three ngspice runs at a time
 CURVES_DIR := build/curves

@@ -6,6 +6,9 @@ weak-inversion plateau. In the ACM model gm/ID = 2/(n phi_t (1 + sqrt(1 + i_f)))
 of 1/(n phi_t) at i_f = 3, so I_S is a third of the current there. The pair's equations are
 (12) and (13) of "A 2-Transistor Sub-1V Low Power Temperature Compensated CMOS Voltage
 Reference: Design and Application", section III.
+
+It runs after the acm deck in the deck's run folder, where the simulator's output is run.log, so
+that the figures are on the sign-off's models and simulator settings.
 """
 
 import math
@@ -65,7 +68,7 @@ def figures(vgs, id2, id1, i2, i1, leg):
 
 
 def measure(folder):
-    path = os.path.join(folder, "acm.log")
+    path = os.path.join(folder, "run.log")
     if not os.path.exists(path):
         raise waves.WaveformError(f"{path} is missing")
     with open(path) as handle:
@@ -78,7 +81,7 @@ def measure(folder):
 
 if __name__ == "__main__":
     try:
-        results = measure(sys.argv[1] if len(sys.argv) > 1 else ".")
+        results = measure(sys.argv[1] if len(sys.argv) > 1 else waves.run_folder())
     except waves.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

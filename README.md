@@ -150,7 +150,7 @@ make crossings  # each block's shortest bench at the crossings of the ranges, ou
 make seqsim     # the sequencer's testbench in Icarus and Verilator
 make flow       # the sequencer through the stock OpenROAD flow on sky130hd
 make records    # the model over a 1 s power-up, a 10 s discharge and 1000 brown-outs
-make acm        # the reference pair's ACM figures
+make acm        # the reference pair's ACM figures at tt, through signoff sim on the sign-off's models
 make curves     # the datasheet's typical curves, doc/curve_*.png, from runs under build/curves
 make trimsamples  # the trim search on 30 mismatch samples each at ss_cold and ff_hot, outside CI
 ```
