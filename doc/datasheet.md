@@ -215,24 +215,24 @@ The corners and the tt samples are from `signoff run` on commit 96e8e46 (trim be
 
 ## Reference design
 
-The reference is the two-transistor self-cascode pair of "A 2-Transistor Sub-1V Low Power Temperature Compensated CMOS Voltage Reference: Design and Application" (section III). M1 (nfet_01v8, two W 15 / L 16 in series) sits below M2 (nfet_01v8_lvt, two W 19.2 / L 16 in series), their gates are joined at M2's drain, and a PMOS mirror feeds M2 with N·I and node X (vref) with another I, so M1 carries (N+1)·I. In the terms of the paper's ACM equations (1), (12) and (13), the final sizes give the figures below. `make acm` measured them at tt, 27 C and 1.8 V on the schematic, which has the same DC operating point as the extracted core because the extraction is capacitance only. The specific current of each composite device is read where its gm/ID, as a diode with its source at 0 V, has fallen to 2/3 of the weak-inversion plateau (i_f = 3).
+The reference is the two-transistor self-cascode pair of "A 2-Transistor Sub-1V Low Power Temperature Compensated CMOS Voltage Reference: Design and Application" (section III). M1 (nfet_01v8, two W 15 / L 16 in series) sits below M2 (nfet_01v8_lvt, two W 19.2 / L 16 in series), their gates are joined at M2's drain, and a PMOS mirror feeds M2 with N·I and node X (vref) with another I, so M1 carries (N+1)·I. In the terms of the paper's ACM equations (1), (12) and (13), the final sizes give the figures below. `make acm` on commit 366242f measured them at tt, 27 C and 1.8 V through `signoff sim`, on the sign-off's models and simulator settings, on the schematic, which has the same DC operating point as the extracted core because the extraction is capacitance only. The specific current of each composite device is read where its gm/ID, as a diode with its source at 0 V, has fallen to 2/3 of the weak-inversion plateau (i_f = 3).
 
 | Quantity | M2 (nfet_01v8_lvt) | M1 (nfet_01v8) |
 | --- | --- | --- |
 | Aspect ratio S of the series pair | 19.2/32 = 0.60 | 15/32 = 0.47 |
-| Specific current I_S | 47.4 nA | 95.8 nA |
-| Sheet specific current I_SQ = I_S/S | 79 nA | 204 nA |
-| Drain current | N·I = 25.5 nA | (N+1)·I = 51.1 nA |
-| Forward inversion level | i_f2 = 0.54 | i_f1 = 0.53 |
+| Specific current I_S | 47.4 nA | 101.5 nA |
+| Sheet specific current I_SQ = I_S/S | 79 nA | 217 nA |
+| Drain current | N·I = 23.0 nA | (N+1)·I = 46.0 nA |
+| Forward inversion level | i_f2 = 0.49 | i_f1 = 0.45 |
 
 | Quantity | Value |
 | --- | --- |
-| N (four mirror legs of 6.4 nA on each side) | 1.00 |
-| alpha = i_f2/i_f1, equation (13) | 1.01 |
-| k, equation (12) | −0.011 |
-| vref at this operating point | 123.3 mV |
+| N (four mirror legs of 5.7 nA on each side) | 1.00 |
+| alpha = i_f2/i_f1, equation (13) | 1.07 |
+| k, equation (12) | −0.076 |
+| vref at this operating point | 122.7 mV |
 
-With alpha this close to 1 the two devices run at almost the same inversion level, so k from equation (12) is near zero and vref is set mostly by the threshold difference of the two device types. We therefore placed the zero-drift point with refdrift on the models rather than from equation (14). Vref is 122.7 mV at tt and 27 C, with a drift of 5.3 to 30.1 ppm/C over 0 to 70 C at the three corners (refdrift, extracted core).
+With alpha = 1.07 the two devices run at inversion levels within 7% of each other, so k from equation (12) is small: its term k·phi_t in equation (8) is about −2.0 mV of the 122.7 mV, and vref is set mostly by the threshold difference of the two device types. We therefore placed the zero-drift point with refdrift on the models rather than from equation (14). Vref is 122.7 mV at tt and 27 C, with a drift of 5.3 to 30.1 ppm/C over 0 to 70 C at the three corners (refdrift, extracted core).
 
 ## Using the model
 
