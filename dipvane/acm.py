@@ -13,7 +13,6 @@ that the figures are on the sign-off's models and simulator settings.
 
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -67,23 +66,18 @@ def figures(vgs, id2, id1, i2, i1, leg):
     ]
 
 
-def measure(folder):
-    path = os.path.join(folder, "run.log")
-    if not os.path.exists(path):
-        raise waves.WaveformError(f"{path} is missing")
-    with open(path) as handle:
+def measure(path):
+    """Figures from the deck's sweep file and the simulator's run.log beside it."""
+    log_path = os.path.join(os.path.dirname(path), "run.log")
+    if not os.path.exists(log_path):
+        raise waves.WaveformError(f"{log_path} is missing")
+    with open(log_path) as handle:
         log = handle.read()
-    data = waves.read(os.path.join(folder, "acm.txt"), ["vgs", "id2", "id1"])
+    data = waves.read(path, ["vgs", "id2", "id1"])
     return [("vref_mv", waves.printed(log, "vref") * 1e3)] + figures(
         data["vgs"], data["id2"], data["id1"], waves.printed(log, "i2"), waves.printed(log, "i1"),
         waves.printed(log, "leg"))
 
 
 if __name__ == "__main__":
-    try:
-        results = measure(sys.argv[1] if len(sys.argv) > 1 else waves.run_folder())
-    except waves.WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in results:
-        print(f"{name} = {value:.4g}")
+    waves.main(measure, "acm.txt")
